@@ -1,0 +1,1 @@
+"""DAESP waveform and S-parameter measurements."""

@@ -1,0 +1,130 @@
+"""Power sweep figures from the sweep waveform of a power bench."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from daesp.sweep import (available_power, compression_point, dbm, interpolate,
+                         load_power, power_added_efficiency, worst)
+from daesp.waveform import MeasurementError, column, extremes, mean, phasor, read_wrdata
+
+FREQUENCY = 2.44e9
+SOURCE_OHM = 50.0
+LOAD_OHM = 50.0
+FIRST_CYCLES = 100
+LEVEL_CYCLES = 50
+MEASURE_CYCLES = 10
+SIDES = ("p", "n")
+DEVICES = ("m1", "m2", "m3", "m4")
+
+
+def level_windows(stop_time):
+    """Start of the measured window of every whole level in the data."""
+    period = 1.0 / FREQUENCY
+    starts = [(FIRST_CYCLES - MEASURE_CYCLES) * period]
+    level_end = FIRST_CYCLES + LEVEL_CYCLES
+    while level_end * period <= stop_time * (1 + 1e-9):
+        starts.append((level_end - MEASURE_CYCLES) * period)
+        level_end += LEVEL_CYCLES
+    return starts
+
+
+def device_voltages(data):
+    """Drain-source voltage of every stack device, keyed m1p to m4n."""
+    voltages = {}
+    for side in SIDES:
+        drain = column(data, f"v(rfout_{side})")
+        inner = [column(data, f"v(xdut.xstage.n{index}{side})") for index in (1, 2, 3)]
+        nodes = [np.zeros_like(drain)] + inner + [drain]
+        for index, device in enumerate(DEVICES):
+            voltages[device + side] = nodes[index + 1] - nodes[index]
+    return voltages
+
+
+def measure(data):
+    """Figures of one power sweep."""
+    time = column(data, "time")
+    envelope = column(data, "v(envelope)")
+    output = column(data, "v(rfout)")
+    supply = column(data, "v(vdd)")
+    supply_current = -column(data, "i(vdd)")
+    voltages = device_voltages(data)
+
+    # Measure every level
+    levels = []
+    for start in level_windows(time[-1]):
+        amplitude_low, amplitude_high = extremes(time, envelope, FREQUENCY, start, MEASURE_CYCLES)
+        if amplitude_high - amplitude_low > 1e-6 * max(amplitude_high, 1e-9):
+            raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
+        input_w = available_power(amplitude_high, SOURCE_OHM)
+        output_w = load_power(phasor(time, output, FREQUENCY, start, MEASURE_CYCLES), LOAD_OHM)
+        supply_a = mean(time, supply_current, FREQUENCY, start, MEASURE_CYCLES)
+        supply_w = mean(time, supply, FREQUENCY, start, MEASURE_CYCLES) * supply_a
+        levels.append({"start": start, "input_w": input_w, "output_w": output_w,
+                       "supply_a": supply_a, "supply_w": supply_w})
+    if len(levels) < 3:
+        raise MeasurementError(f"only {len(levels)} whole levels in the sweep")
+    print(f"power_post: {len(levels)} levels measured", file=sys.stderr)
+
+    # Find the compression point
+    input_dbm = np.array([dbm(level["input_w"]) for level in levels])
+    output_dbm = np.array([dbm(level["output_w"]) for level in levels])
+    p1db, input_p1db, index = compression_point(input_dbm, output_dbm)
+    efficiency = [power_added_efficiency(level["output_w"], level["input_w"], level["supply_w"])
+                  for level in levels]
+    figures = {
+        "p1db_dbm": p1db,
+        "input_p1db_dbm": input_p1db,
+        "gain_small_db": float(output_dbm[0] - input_dbm[0]),
+        "pae_pct": interpolate(input_p1db, input_dbm, efficiency),
+        "supply_ma_p1db": 1e3 * interpolate(
+            input_p1db, input_dbm, [level["supply_a"] for level in levels]),
+    }
+
+    # Read stack voltages at the first level at or above the compression input
+    first = levels[0]["start"]
+    at_p1db = levels[index]["start"]
+    peaks, swings, quiescent, reverse = {}, {}, {}, {}
+    for name, vds in voltages.items():
+        low, high = extremes(time, vds, FREQUENCY, at_p1db, MEASURE_CYCLES)
+        peaks[name] = high
+        swings[name] = abs(phasor(time, vds, FREQUENCY, at_p1db, MEASURE_CYCLES))
+        quiescent[name] = mean(time, vds, FREQUENCY, first, MEASURE_CYCLES)
+        # Each well junction of M2 to M4 is reverse-biased by the device's Vds
+        # (p-well to deep n-well) and by its drain voltage (deep n-well to substrate).
+        if not name.startswith("m1"):
+            drain = sum(voltages[other + name[-1]] for other in DEVICES[:DEVICES.index(name[:2]) + 1])
+            reverse[name + "_pwell"] = low
+            reverse[name + "_dnwell"] = extremes(time, drain, FREQUENCY, at_p1db, MEASURE_CYCLES)[0]
+    figures["vds_peak_v"] = worst(peaks)[1]
+    for device in DEVICES:
+        figures[f"vds_peak_{device}_v"] = max(peaks[device + side] for side in SIDES)
+        figures[f"vds_dc_{device}_v"] = float(np.mean([quiescent[device + side] for side in SIDES]))
+    total = {side: sum(swings[device + side] for device in DEVICES) for side in SIDES}
+    for device in DEVICES:
+        figures[f"swing_share_{device}"] = float(np.mean(
+            [swings[device + side] / total[side] for side in SIDES]))
+    figures["well_reverse_min_v"] = worst(reverse, highest=False)[1]
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(read_wrdata(folder / "sweep.txt"))
+    except MeasurementError as error:
+        print(f"power_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"power_post: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

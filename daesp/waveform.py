@@ -1,0 +1,98 @@
+"""Waveform reading and single-tone DFT."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A measurement that cannot be made from the data given."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data rows")
+
+    # Read header names
+    names = lines[0].split()
+    if not names:
+        raise MeasurementError(f"{path}: empty header line")
+
+    # Parse rows strictly
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasurementError(
+                f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    """One saved vector, whatever the case of its header name."""
+    wanted = name.lower()
+    for key, value in data.items():
+        if key.lower() == wanted:
+            return value
+    raise MeasurementError(f"vector {name} is missing from the data")
+
+
+def window(time, start, cycles, frequency):
+    """Return the sample indices of a whole-cycle window."""
+    period = 1.0 / frequency
+    stop = start + cycles * period
+    if start < time[0] - 1e-15 or stop > time[-1] + period * 1e-6:
+        raise MeasurementError(
+            f"window {start:.4g} s to {stop:.4g} s lies outside the data "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+
+    # Take samples on [start, stop)
+    tolerance = period * 1e-6
+    selected = np.nonzero((time >= start - tolerance) & (time < stop - tolerance))[0]
+    if len(selected) < 8 * cycles:
+        raise MeasurementError(
+            f"window from {start:.4g} s holds {len(selected)} samples for "
+            f"{cycles} cycles, fewer than 8 a cycle")
+
+    # Require uniform sampling
+    steps = np.diff(time[selected])
+    if steps.max() - steps.min() > 1e-3 * steps.mean():
+        raise MeasurementError(f"window from {start:.4g} s is not uniformly sampled")
+    return selected
+
+
+def phasor(time, value, frequency, start, cycles, harmonic=1):
+    """Complex amplitude of one harmonic over whole cycles (peak, not RMS)."""
+    selected = window(time, start, cycles, frequency)
+    omega = 2.0 * math.pi * frequency * harmonic
+    samples = value[selected]
+    return 2.0 / len(samples) * np.sum(samples * np.exp(-1j * omega * time[selected]))
+
+
+def mean(time, value, frequency, start, cycles):
+    """Average over whole cycles."""
+    selected = window(time, start, cycles, frequency)
+    return float(np.mean(value[selected]))
+
+
+def extremes(time, value, frequency, start, cycles):
+    """Lowest and highest sample over whole cycles."""
+    selected = window(time, start, cycles, frequency)
+    return float(value[selected].min()), float(value[selected].max())

@@ -1,0 +1,17 @@
+* DAESP top level
+.subckt daesp rfin_p rfin_n rfout_p rfout_n vdd vss iref range
+
+* Differential driver and its tank
+Xdriver rfin_p rfin_n drvp drvn vbd vdd vss driver
+Xload drvp drvn vdd driver_load
+
+* Four-stack power stage
+Xstage drvp drvn rfout_p rfout_n vb1 vg2 vg3 vg4 vss power_stage
+
+* Bias
+Xdivider vdd vg2 vg3 vg4 vss bias_divider
+Xbias iref range vg2 vb1 vbd vdd vss bias_generator
+
+* Estimated wiring
+Xwires drvp drvn rfout_p rfout_n vb1 vbd vg2 vg3 vg4 vss wires
+.ends

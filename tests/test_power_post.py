@@ -1,0 +1,89 @@
+"""Known-answer test of the power sweep figures."""
+
+import math
+
+import numpy as np
+import pytest
+
+from daesp import power_post
+from daesp.waveform import MeasurementError
+
+FREQUENCY = power_post.FREQUENCY
+LEVELS = 12
+
+
+def schedule():
+    """Available input power of each level, 2 dB apart."""
+    return [-20.0 + 2.0 * index for index in range(LEVELS)]
+
+
+def synthetic_sweep(gain_db=20.0, knee_dbm=-6.0, supply=3.3, current=0.02, drop=0.0):
+    """Sweep data whose gain falls 1 dB per dB of input above a knee."""
+    period = 1.0 / FREQUENCY
+    total = power_post.FIRST_CYCLES + power_post.LEVEL_CYCLES * (LEVELS - 1) + 1
+    time = np.arange(total * 64) * period / 64
+    cycles = time / period
+    index = np.where(cycles < power_post.FIRST_CYCLES, 0,
+                     np.minimum((cycles - power_post.FIRST_CYCLES) // power_post.LEVEL_CYCLES + 1,
+                                LEVELS - 1)).astype(int)
+    input_dbm = np.array(schedule())[index]
+    gain = gain_db - np.clip(input_dbm - knee_dbm, 0, None)
+    source_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (input_dbm / 10))
+    output_peak = np.sqrt(2 * 50 * 1e-3 * 10 ** ((input_dbm + gain) / 10))
+    phase = 2 * math.pi * FREQUENCY * time
+    # Stack nodes with DC splits of 0.8 V and equal swings of 0.1 V per volt of output
+    swing = 0.5 * output_peak
+    data = {
+        "time": time,
+        "v(envelope)": source_peak,
+        "v(rfout)": output_peak * np.sin(phase),
+        "v(vdd)": np.full_like(time, supply),
+        "i(Vdd)": -np.full_like(time, current),
+    }
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        data[f"v(rfout_{side})"] = supply + 4 * swing * sign * np.sin(phase)
+        for node in (1, 2, 3):
+            data[f"v(xdut.xstage.n{node}{side})"] = (0.8 * node - drop * (node == 1)
+                                                     + node * swing * sign * np.sin(phase))
+    return data
+
+
+def test_known_compression_and_efficiency():
+    figures = power_post.measure(synthetic_sweep())
+    # Gain starts at 20 dB and loses 1 dB at -5 dBm input, so P1dB is 14 dBm
+    assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
+    assert figures["gain_small_db"] == pytest.approx(20.0, abs=0.01)
+    output_w = 10 ** (14.0 / 10) * 1e-3
+    input_w = 10 ** (-5.0 / 10) * 1e-3
+    assert figures["pae_pct"] == pytest.approx(100 * (output_w - input_w) / (3.3 * 0.02), rel=0.02)
+
+
+def test_stack_voltages():
+    figures = power_post.measure(synthetic_sweep())
+    for device in power_post.DEVICES:
+        assert figures[f"swing_share_{device}"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vds_dc_m1_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["vds_dc_m4_v"] == pytest.approx(3.3 - 2.4, abs=1e-3)
+    # The first level at or above -5 dBm input is -4 dBm
+    peak = np.sqrt(2 * 50 * 1e-3 * 10 ** ((-4.0 + 18.0) / 10))
+    assert figures["vds_peak_m4_v"] == pytest.approx(0.9 + 0.5 * peak, abs=0.01)
+    assert figures["vds_peak_v"] == pytest.approx(0.9 + 0.5 * peak, abs=0.01)
+
+
+def test_lower_m1_split_moves_the_worst():
+    figures = power_post.measure(synthetic_sweep(drop=0.3))
+    assert figures["vds_dc_m1_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["vds_dc_m2_v"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["vds_peak_v"] == pytest.approx(figures["vds_peak_m2_v"])
+
+
+def test_missing_vector_fails():
+    data = synthetic_sweep()
+    del data["v(xdut.xstage.n2p)"]
+    with pytest.raises(MeasurementError):
+        power_post.measure(data)
+
+
+def test_sweep_without_compression_fails():
+    with pytest.raises(MeasurementError):
+        power_post.measure(synthetic_sweep(knee_dbm=10.0))
