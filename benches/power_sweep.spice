@@ -6,7 +6,7 @@
 * which holds the same schedule.
 .param f0=2.44e9
 .param tcycle={1/f0}
-.param p_first=-30 p_coarse=2 n_coarse=8 p_fine=0.5 levels=33
+.param p_first=-30 p_coarse=2 n_coarse=8 p_fine=0.5 levels=53
 .param tstop={(101+50*(levels-1))*tcycle}
 .func level_dbm(k) {p_first + p_coarse*min(k, n_coarse) + p_fine*max(k - n_coarse, 0)}
 .func level_index(u) {u < 100 ? 0 : min(floor((u - 100)/50) + 1, levels - 1)}
@@ -44,8 +44,8 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save v(envelope) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n)
-+ v(xdut.xstage.n3p) v(xdut.xstage.n2p) v(xdut.xstage.n1p)
-+ v(xdut.xstage.n3n) v(xdut.xstage.n2n) v(xdut.xstage.n1n)
++ v(xdut.xstage.node3_p) v(xdut.xstage.node2_p) v(xdut.xstage.node1_p)
++ v(xdut.xstage.node3_n) v(xdut.xstage.node2_n) v(xdut.xstage.node1_n)
 tran $&step_limit $&stop_time
-wrdata sweep.txt v(envelope) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n) v(xdut.xstage.n3p) v(xdut.xstage.n2p) v(xdut.xstage.n1p) v(xdut.xstage.n3n) v(xdut.xstage.n2n) v(xdut.xstage.n1n)
+wrdata sweep.txt v(envelope) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n) v(xdut.xstage.node3_p) v(xdut.xstage.node2_p) v(xdut.xstage.node1_p) v(xdut.xstage.node3_n) v(xdut.xstage.node2_n) v(xdut.xstage.node1_n)
 .endc

@@ -26,7 +26,7 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-save i(Vdd) i(Vstack)
+save i(Vdd) i(Vstack) @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id]
 tran 1n 4u
 
 * Average the supply over the last 200 ns of each state
@@ -35,10 +35,15 @@ meas tran idle_low_a avg i(Vdd) from=1.8u to=2.0u
 meas tran idle_high_a avg i(Vdd) from=2.8u to=3.0u
 meas tran stack_3v0_a avg i(Vstack) from=3.3u to=3.5u
 meas tran stack_3v6_a avg i(Vstack) from=3.8u to=4.0u
+meas tran replica_3v0_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=3.3u to=3.5u
+meas tran replica_3v6_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=3.8u to=4.0u
 if length(idle_low_a) < 1 or length(idle_high_a) < 1
   let failed = 1
 end
 if length(stack_3v0_a) < 1 or length(stack_3v6_a) < 1
+  let failed = 1
+end
+if length(replica_3v0_a) < 1 or length(replica_3v6_a) < 1
   let failed = 1
 end
 if failed
@@ -53,5 +58,11 @@ echo "idle_low_ma = $&idle_low_ma"
 echo "idle_high_ma = $&idle_high_ma"
 echo "stack_3v0_ma = $&stack_3v0_ma"
 echo "stack_3v6_ma = $&stack_3v6_ma"
+
+* Compare the stack with 128 times the M1 replica, both sides together
+let ratio_3v0 = stack_3v0_a/(128*replica_3v0_a)
+let ratio_3v6 = stack_3v6_a/(128*replica_3v6_a)
+echo "stack_replica_ratio_3v0 = $&ratio_3v0"
+echo "stack_replica_ratio_3v6 = $&ratio_3v6"
 .endc
 .end

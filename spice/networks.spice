@@ -42,7 +42,7 @@ Xdecouple tap 0 lossy_capacitor capacitance=100p
 
 * Output match and balun
 * Lattice balun from the stack's differential load to 50 ohm, behind DC blocks
-.subckt output_network outp outn rfout rload=180
+.subckt output_network outp outn rfout rload=240
 .param reactance={sqrt(50*rload)}
 .param omega={2*3.14159265*2.44e9}
 Xbp outp bp lossy_capacitor capacitance=20p

@@ -1,0 +1,212 @@
+DAESP bias generator step response
+
+* Ramp the supply over 2 us
+vsupply vdd 0 pwl(0 0 2u {vdd})
+
+* Feed IREF from 10 Mohm, ramping with the supply
+* The source steps 10 % up and back in each range with 1 ns edges.
+iref_source 0 iref pwl(0 0 2u 20u 5u 20u 5.001u 22u 7u 22u 7.001u 20u 13u 20u 13.001u 22u 15u 22u 15.001u 20u)
+riref_source iref 0 10meg
+
+* Drive RANGE through 1 kohm
+* It sits at the 1.2 V input-high level from 9 us to 17 us.
+vrange_source range_source 0 pwl(0 0 9u 0 9.002u 1.2 17u 1.2 17.002u 0)
+rrange_source range_source range 1k
+
+* Stand in for the divider tap
+* The tap is Vgs + (VDD - Vgs)/3 above an nfet_01v8 diode foot. It has a supply of its own, so that vsupply carries only the block's current.
+vdivider_supply divider_supply 0 pwl(0 0 2u {vdd})
+xdivider_top divider_supply vg2 0 sky130_fd_pr__res_high_po w=0.35 l=16
+xdivider_bottom vg2 divider_foot 0 sky130_fd_pr__res_high_po w=0.35 l=7.4
+xdivider_foot divider_foot divider_foot 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdivider_decoupling vg2 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Instance the bias generator
+Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
+
+* Stand in for the power stage on vb1
+* Each side is M1 behind a 5 kohm feed and a 2 pF DC block, under an M2 that sets its drain.
+xfeed_p vb1 gate_p 0 sky130_fd_pr__res_high_po w=0.35 l=4.05
+xblock_p gate_p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xm1_p drain_p gate_p 0 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+xm2_p top_p vg2 drain_p drain_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+vtop_p top_p 0 1.8
+xfeed_n vb1 gate_n 0 sky130_fd_pr__res_high_po w=0.35 l=4.05
+xblock_n gate_n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xm1_n drain_n gate_n 0 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+xm2_n top_n vg2 drain_n drain_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+vtop_n top_n 0 1.8
+
+* Tighten the tolerances
+* One percent of a 10 % IREF step is under 0.1 mV on vb1, below the default error.
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7
+
+.control
+set num_threads=1
+* Keep the probed nodes and the two replica currents
+save v(vb1) v(vbd) v(iref) v(range) v(vg2) v(drain_p) i(vsupply) i(vtop_p) i(vtop_n)
+save @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id]
+echo "bias_step: running 20 us of transient"
+tran 0.5n 20u 0 0.5n
+echo "bias_step: transient done, measuring"
+
+* Seed every result so that a failed measure shows
+* A transient that stops early leaves its last time short of 20 us.
+let finished = time[length(time) - 1] ge 19.999u
+let missing = -1e30
+let vb1_low = missing
+let vb1_high = missing
+let vbd_low = missing
+let vbd_high = missing
+let stack_replica_low = missing
+let stack_replica_high = missing
+let driver_replica_low = missing
+let driver_replica_high = missing
+let supply_low = missing
+let supply_high = missing
+let stack_p_low = missing
+let stack_p_high = missing
+let stack_n_low = missing
+let stack_n_high = missing
+let iref_low = missing
+let iref_high = missing
+let step_low_before = missing
+let step_low_after = missing
+let step_high_before = missing
+let step_high_after = missing
+let range_up_after = missing
+let range_down_after = missing
+
+* Average the settled levels
+meas tran vb1_low avg v(vb1) from=4.5u to=5u > /dev/null
+meas tran vb1_high avg v(vb1) from=12.5u to=13u > /dev/null
+meas tran vbd_low avg v(vbd) from=4.5u to=5u > /dev/null
+meas tran vbd_high avg v(vbd) from=12.5u to=13u > /dev/null
+meas tran stack_replica_low avg @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=4.5u to=5u > /dev/null
+meas tran stack_replica_high avg @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=12.5u to=13u > /dev/null
+meas tran driver_replica_low avg @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id] from=4.5u to=5u > /dev/null
+meas tran driver_replica_high avg @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id] from=12.5u to=13u > /dev/null
+meas tran supply_low avg i(vsupply) from=4.5u to=5u > /dev/null
+meas tran supply_high avg i(vsupply) from=12.5u to=13u > /dev/null
+meas tran stack_p_low avg i(vtop_p) from=4.5u to=5u > /dev/null
+meas tran stack_p_high avg i(vtop_p) from=12.5u to=13u > /dev/null
+meas tran stack_n_low avg i(vtop_n) from=4.5u to=5u > /dev/null
+meas tran stack_n_high avg i(vtop_n) from=12.5u to=13u > /dev/null
+meas tran iref_low avg v(iref) from=4.5u to=5u > /dev/null
+meas tran iref_high avg v(iref) from=12.5u to=13u > /dev/null
+
+* Average before and after each change
+meas tran step_low_before avg v(vb1) from=4.8u to=5u > /dev/null
+meas tran step_low_after avg v(vb1) from=6.5u to=7u > /dev/null
+meas tran step_high_before avg v(vb1) from=12.8u to=13u > /dev/null
+meas tran step_high_after avg v(vb1) from=14.5u to=15u > /dev/null
+meas tran range_up_after avg v(vb1) from=12u to=12.5u > /dev/null
+meas tran range_down_after avg v(vb1) from=19.5u to=20u > /dev/null
+
+* Check that every measure succeeded
+let failed = (vb1_low lt -1e29) + (vb1_high lt -1e29) + (vbd_low lt -1e29) + (vbd_high lt -1e29)
+let failed = failed + (stack_replica_low lt -1e29) + (stack_replica_high lt -1e29)
+let failed = failed + (driver_replica_low lt -1e29) + (driver_replica_high lt -1e29)
+let failed = failed + (supply_low lt -1e29) + (supply_high lt -1e29) + (iref_low lt -1e29) + (iref_high lt -1e29)
+let failed = failed + (stack_p_low lt -1e29) + (stack_p_high lt -1e29) + (stack_n_low lt -1e29) + (stack_n_high lt -1e29)
+let failed = failed + (step_low_before lt -1e29) + (step_low_after lt -1e29)
+let failed = failed + (step_high_before lt -1e29) + (step_high_after lt -1e29)
+let failed = failed + (range_up_after lt -1e29) + (range_down_after lt -1e29)
+
+* Find overshoot and 1 % settling of each change
+* A change is settled after its last sample outside 1 % of its size, and must stay settled through its final average.
+let response = v(vb1)
+let start = vector(4)
+let finish = vector(4)
+let stop = vector(4)
+let level_before = vector(4)
+let level_after = vector(4)
+let start[0] = 5u
+let finish[0] = 6.5u
+let stop[0] = 7u
+let level_before[0] = step_low_before
+let level_after[0] = step_low_after
+let start[1] = 13u
+let finish[1] = 14.5u
+let stop[1] = 15u
+let level_before[1] = step_high_before
+let level_after[1] = step_high_after
+let start[2] = 9u
+let finish[2] = 12u
+let stop[2] = 12.5u
+let level_before[2] = vb1_low
+let level_after[2] = range_up_after
+let start[3] = 17u
+let finish[3] = 19.5u
+let stop[3] = 20u
+let level_before[3] = step_high_after
+let level_after[3] = range_down_after
+let overshoot = vector(4)
+let settle = vector(4)
+let late = 0
+let index = 0
+while index lt 4
+  let change = level_after[index] - level_before[index]
+  let size = abs(change)
+  let direction = change / size
+  let inside = (time ge start[index]) * (time le stop[index])
+  let beyond = direction * (response - level_after[index]) * inside
+  let overshoot[index] = 100 * vecmax(beyond) / size
+  let outside = (abs(response - level_after[index]) gt 0.01 * size) * inside
+  let last_outside = vecmax(outside * time)
+  let settle[index] = (last_outside - start[index]) * 1e9
+  let late = late + (last_outside ge finish[index])
+  let index = index + 1
+end
+
+* Convert to the printed units
+* The block's current adds IREF, less the part that the 10 Mohm source resistance keeps.
+let block_low_ua = (-supply_low + 20u - iref_low / 10meg) * 1e6
+let block_high_ua = (-supply_high + 20u - iref_high / 10meg) * 1e6
+let stack_replica_low_ua = stack_replica_low * 1e6
+let stack_replica_high_ua = stack_replica_high * 1e6
+let driver_replica_low_ua = driver_replica_low * 1e6
+let driver_replica_high_ua = driver_replica_high * 1e6
+let stack_low_ma = -(stack_p_low + stack_n_low) * 0.5e3
+let stack_high_ma = -(stack_p_high + stack_n_high) * 0.5e3
+let overshoot_low = overshoot[0]
+let overshoot_high = overshoot[1]
+let settle_low = settle[0]
+let settle_high = settle[1]
+let settle_up = settle[2]
+let settle_down = settle[3]
+
+* Print the figures
+if finished eq 0
+  echo "bias_step: error, the transient stopped early, no figures printed"
+else
+  if failed gt 0
+    echo "bias_step: error, $&failed measures failed, no figures printed"
+  else
+    if late gt 0
+      echo "bias_step: error, $&late changes did not settle inside their windows, no figures printed"
+    else
+      echo "vb1_v_low = $&vb1_low"
+      echo "vb1_v_high = $&vb1_high"
+      echo "vbd_v_low = $&vbd_low"
+      echo "vbd_v_high = $&vbd_high"
+      echo "stack_replica_ua_low = $&stack_replica_low_ua"
+      echo "stack_replica_ua_high = $&stack_replica_high_ua"
+      echo "driver_replica_ua_low = $&driver_replica_low_ua"
+      echo "driver_replica_ua_high = $&driver_replica_high_ua"
+      echo "stack_ma_low = $&stack_low_ma"
+      echo "stack_ma_high = $&stack_high_ma"
+      echo "bias_ua_low = $&block_low_ua"
+      echo "bias_ua_high = $&block_high_ua"
+      echo "vb1_overshoot_pct_low = $&overshoot_low"
+      echo "vb1_overshoot_pct_high = $&overshoot_high"
+      echo "vb1_settle_ns_low = $&settle_low"
+      echo "vb1_settle_ns_high = $&settle_high"
+      echo "vb1_range_settle_ns_up = $&settle_up"
+      echo "vb1_range_settle_ns_down = $&settle_down"
+    end
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,59 @@
+* DAESP bias generator
+
+.subckt bias_generator iref range vg2 vb1 vbd vdd vss
+
+* Take the reference current
+* A thick diode above the reference sets the leg cascode gates, so each leg sits at the reference's own Vds.
+xreference_cascode iref iref reference_gate vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ four 2.5 um units, 2 uA/um like the leg cascodes
+xreference reference_gate reference_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=2.9 as=3.625 pd=24.9 ps=30.8  $ four 2.5 um units, 5 uA each, long for matching
+
+* Pull the stack mirror input
+xstack_base stack_leg reference_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 5 uA in both ranges
+xstack_extra stack_leg reference_gate stack_switch vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ two units, adds 10 uA in the high range
+xstack_switch stack_switch range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 1 mV drop at 1.2 V input
+xstack_leg_cascode stack_cascode_gate iref stack_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=0.5 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ three units, 2 uA/um in the high range, keeps the legs below 1 V
+
+* Pull the driver mirror input
+xdriver_base driver_leg reference_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 5 uA in both ranges
+xdriver_extra driver_leg reference_gate driver_switch vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, adds 5 uA in the high range
+xdriver_switch driver_switch range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same switch as the stack path
+xdriver_leg_cascode driver_cascode_gate iref driver_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ two units, 2 uA/um in the high range, keeps the legs below 1 V
+
+* Hold RANGE low when it floats
+xrange_pulldown range vss vss sky130_fd_pr__res_high_po w=0.35 l=326  $ about 325 kohm, 6 uA at 1.98 V
+
+* Mirror the stack current by 6.25
+* The cascode gate sits one IR drop below the diode gate, which keeps the main devices near saturation without a bias branch.
+xstack_diode stack_diode_middle stack_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ four 2 um units, 1.9 uA/um in the high range
+xstack_diode_cascode stack_mirror_gate stack_cascode_gate stack_diode_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ matches the diode
+xstack_bias stack_mirror_gate stack_cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm, 0.3 V at 15 uA
+xstack_out stack_out_middle stack_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=16 ad=7.25 as=7.54 pd=57.3 ps=59.6  $ 25 units, 93.75 uA out
+xstack_out_cascode replica_drain stack_cascode_gate stack_out_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=16 ad=7.25 as=7.54 pd=57.3 ps=59.6  $ 25 units
+
+* Replicate M1 and M2 at 1/64
+* The M2 replica needs a deep n-well of its own in layout. Its well diodes are left out here, because the kit's well diode gives a stepped DC current in ngspice that stalls the transient.
+xreplica_m1 replica_source vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one finger of M1
+xreplica_m2 replica_drain vg2 replica_source replica_source sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one finger of M2, body on source as in the stack
+
+* Set the dominant pole
+xcompensation replica_drain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, crossover near 70 MHz high and 30 MHz low
+
+* Drive vb1 from the replica drain
+xfollower vdd replica_drain vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ thick oxide for its drain on VDD, wide for gm against the 5 kohm feeds
+xfollower_bias vb1 reference_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ four units, 20 uA
+
+* Mirror the driver current by 6
+* The ratio is 6 rather than 7.5 because the diode replica sits at Vds = Vgs while the driver drains sit at VDD, where DIBL at L = 0.5 adds about 25 % of current.
+xdriver_diode driver_diode_middle driver_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ two 2 um units, 2.5 uA/um in the high range
+xdriver_diode_cascode driver_mirror_gate driver_cascode_gate driver_diode_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ matches the diode
+xdriver_bias driver_mirror_gate driver_cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm, 0.2 V at 10 uA
+xdriver_out driver_out_middle driver_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=12 ad=3.48 as=3.77 pd=27.52 ps=29.82  $ 12 units, 60 uA out
+xdriver_out_cascode vbd driver_cascode_gate driver_out_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=12 ad=3.48 as=3.77 pd=27.52 ps=29.82  $ 12 units
+
+* Replicate the driver at 1/20
+xreplica_driver vbd vbd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/20 of W=40 L=0.5
+
+* Decouple vbd
+xvbd_decoupling vbd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
+
+.ends bias_generator

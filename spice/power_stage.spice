@@ -1,0 +1,88 @@
+* DAESP power stage
+
+* Stacked devices per side are w=320 l=0.15 nf=64 (64 fingers of 5 um).
+* Drain and source areas are for 32 inner drain strips of 0.28 um and
+* 31 inner plus 2 end source strips (0.28 and 0.29 um), perimeters with
+* the gate edge included as the kit's permod=1 models expect.
+
+* Each upper device sits in an isolated p-well inside its own deep n-well.
+* The wells are estimated from a drawn device of 28 x 5 um active with a
+* p-tap ring, giving a p-well of about 31 x 8 um (249 um2, 78 um) and a
+* deep n-well with its n-well ring of about 35 x 12 um (420 um2, 94 um).
+
+* Gate capacitors C2, C3, C4 come from scripts/gate_capacitors.py, the
+* stacked-transistor load equation of "A Ka-band two-stage differential
+* CMOS power amplifier with a three-stack power stage and split external
+* gate capacitors", Section 2.1, and were then tuned in transient at the
+* worst stress corner for equal drain-source swings. Each is split into
+* two equal halves at both ends of its gate bus, as in Section 3 of the
+* same paper.
+
+.subckt power_stage inp inn outp outn vb1 vg2 vg3 vg4 vss
+
+* Couple the inputs
+XCINP inp gate1_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, 65 ohm at 2.44 GHz
+XCINN inn gate1_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, 65 ohm at 2.44 GHz
+
+* Feed the M1 gates
+XRB1P vb1 gate1_p vss sky130_fd_pr__res_high_po w=0.35 l=4.09  $ 5 kohm, load the bias generator expects
+XRB1N vb1 gate1_n vss sky130_fd_pr__res_high_po w=0.35 l=4.09  $ 5 kohm, load the bias generator expects
+
+* Feed the upper gates
+XRG2P vg2 gate2_p vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, above 20 kohm and ten times C2
+XRG2N vg2 gate2_n vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, above 20 kohm and ten times C2
+XRG3P vg3 gate3_p vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, above 20 kohm and ten times C3
+XRG3N vg3 gate3_n vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, above 20 kohm and ten times C3
+XRG4P vg4 gate4_p vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, above 20 kohm and ten times C4
+XRG4N vg4 gate4_n vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, above 20 kohm and ten times C4
+
+* Return the upper gates through split capacitors
+XC2AP gate2_p vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
+XC2BP gate2_p vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
+XC3AP gate3_p vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
+XC3BP gate3_p vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
+XC4AP gate4_p vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
+XC4BP gate4_p vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
+XC2AN gate2_n vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
+XC2BN gate2_n vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
+XC3AN gate3_n vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
+XC3BN gate3_n vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
+XC4AN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
+XC4BN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
+
+* Stack the positive side
+XM1P node1_p gate1_p vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ 6 mA at 18.75 uA/um, swing for 90 ohm
+XM2P node2_p gate2_p node1_p node1_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
+XM3P node3_p gate3_p node2_p node2_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
+XM4P outp gate4_p node3_p node3_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
+
+* Stack the negative side
+XM1N node1_n gate1_n vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ 6 mA at 18.75 uA/um, swing for 90 ohm
+XM2N node2_n gate2_n node1_n node1_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
+XM3N node3_n gate3_n node2_n node2_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
+XM4N outn gate4_n node3_n node3_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
+
+* Model the p-wells to their deep n-wells
+* Each p-well junction is its capacitance at 0.8 V reverse bias, from the
+* kit's own pw2dn parameters, because the kit's pw2dn diode takes ngspice
+* about 11 Newton iterations a time point and makes every transient eight
+* times slower. Its Vds never falls below 0.1 V, so the junction carries no
+* DC current worth modelling.
+.param well_junction={249*sw_pw_dnw_cj*1e-12/pow(1 + 0.8/0.58758, 0.33982)
++ + 78*3.743e-16*sw_func_pw_dnw_cj/pow(1 + 0.8/0.5348, 0.23357)}
+CW2P node1_p node2_p {well_junction}  $ M2 p-well, 249 um2 and 78 um, about 95 fF at tt
+CW3P node2_p node3_p {well_junction}  $ M3 p-well
+CW4P node3_p outp {well_junction}  $ M4 p-well
+CW2N node1_n node2_n {well_junction}  $ M2 p-well
+CW3N node2_n node3_n {well_junction}  $ M3 p-well
+CW4N node3_n outn {well_junction}  $ M4 p-well
+
+* Model the deep n-wells to the substrate
+XD2P vss node2_p sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M2 deep n-well
+XD3P vss node3_p sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M3 deep n-well
+XD4P vss outp sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M4 deep n-well
+XD2N vss node2_n sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M2 deep n-well
+XD3N vss node3_n sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M3 deep n-well
+XD4N vss outn sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M4 deep n-well
+
+.ends power_stage
