@@ -1,4 +1,5 @@
 DAESP bias generator step response
+.include $ROOT/spice/networks.spice
 
 * Ramp the supply over 2 us
 vsupply vdd 0 pwl(0 0 2u {vdd})
@@ -13,29 +14,20 @@ riref_source iref 0 10meg
 vrange_source range_source 0 pwl(0 0 9u 0 9.002u 1.2 17u 1.2 17.002u 0)
 rrange_source range_source range 1k
 
-* Stand in for the divider tap
-* The tap is Vgs + (VDD - Vgs)/3 above an nfet_01v8 diode foot. It has a supply of its own, so that vsupply carries only the block's current.
+* Feed the divider from its own supply
+* A separate supply keeps vsupply to the bias generator's own current.
 vdivider_supply divider_supply 0 pwl(0 0 2u {vdd})
-xdivider_top divider_supply vg2 0 sky130_fd_pr__res_high_po w=0.35 l=16
-xdivider_bottom vg2 divider_foot 0 sky130_fd_pr__res_high_po w=0.35 l=7.4
-xdivider_foot divider_foot divider_foot 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdivider_decoupling vg2 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xdivider divider_supply vg2 vg3 vg4 0 bias_divider
 
 * Instance the bias generator
 Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
 
-* Stand in for the power stage on vb1
-* Each side is M1 behind a 5 kohm feed and a 2 pF DC block, under an M2 that sets its drain.
-xfeed_p vb1 gate_p 0 sky130_fd_pr__res_high_po w=0.35 l=4.05
-xblock_p gate_p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xm1_p drain_p gate_p 0 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-xm2_p top_p vg2 drain_p drain_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-vtop_p top_p 0 1.8
-xfeed_n vb1 gate_n 0 sky130_fd_pr__res_high_po w=0.35 l=4.05
-xblock_n gate_n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xm1_n drain_n gate_n 0 0 sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-xm2_n top_n vg2 drain_n drain_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-vtop_n top_n 0 1.8
+* Load vb1 with the power stage
+* The stage's inputs sit on an AC ground, as behind the driver's tank, and
+* its drains are fed from a supply of their own through the output feed.
+vstack stack_supply 0 pwl(0 0 2u {vdd})
+Xstage divider_supply divider_supply drain_p drain_n vb1 vg2 vg3 vg4 0 power_stage
+Xfeed drain_p drain_n stack_supply output_feed
 
 * Tighten the tolerances
 * One percent of a 10 % IREF step is under 0.1 mV on vb1, below the default error.
@@ -44,7 +36,7 @@ vtop_n top_n 0 1.8
 .control
 set num_threads=1
 * Keep the probed nodes and the two replica currents
-save v(vb1) v(vbd) v(iref) v(range) v(vg2) v(drain_p) i(vsupply) i(vtop_p) i(vtop_n)
+save v(vb1) v(vbd) v(iref) v(range) v(vg2) v(drain_p) i(vsupply) i(vstack)
 save @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id]
 echo "bias_step: running 20 us of transient"
 tran 0.5n 20u 0 0.5n
@@ -64,10 +56,8 @@ let driver_replica_low = missing
 let driver_replica_high = missing
 let supply_low = missing
 let supply_high = missing
-let stack_p_low = missing
-let stack_p_high = missing
-let stack_n_low = missing
-let stack_n_high = missing
+let stack_low = missing
+let stack_high = missing
 let iref_low = missing
 let iref_high = missing
 let step_low_before = missing
@@ -88,10 +78,8 @@ meas tran driver_replica_low avg @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5
 meas tran driver_replica_high avg @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id] from=12.5u to=13u > /dev/null
 meas tran supply_low avg i(vsupply) from=4.5u to=5u > /dev/null
 meas tran supply_high avg i(vsupply) from=12.5u to=13u > /dev/null
-meas tran stack_p_low avg i(vtop_p) from=4.5u to=5u > /dev/null
-meas tran stack_p_high avg i(vtop_p) from=12.5u to=13u > /dev/null
-meas tran stack_n_low avg i(vtop_n) from=4.5u to=5u > /dev/null
-meas tran stack_n_high avg i(vtop_n) from=12.5u to=13u > /dev/null
+meas tran stack_low avg i(vstack) from=4.5u to=5u > /dev/null
+meas tran stack_high avg i(vstack) from=12.5u to=13u > /dev/null
 meas tran iref_low avg v(iref) from=4.5u to=5u > /dev/null
 meas tran iref_high avg v(iref) from=12.5u to=13u > /dev/null
 
@@ -108,7 +96,7 @@ let failed = (vb1_low lt -1e29) + (vb1_high lt -1e29) + (vbd_low lt -1e29) + (vb
 let failed = failed + (stack_replica_low lt -1e29) + (stack_replica_high lt -1e29)
 let failed = failed + (driver_replica_low lt -1e29) + (driver_replica_high lt -1e29)
 let failed = failed + (supply_low lt -1e29) + (supply_high lt -1e29) + (iref_low lt -1e29) + (iref_high lt -1e29)
-let failed = failed + (stack_p_low lt -1e29) + (stack_p_high lt -1e29) + (stack_n_low lt -1e29) + (stack_n_high lt -1e29)
+let failed = failed + (stack_low lt -1e29) + (stack_high lt -1e29)
 let failed = failed + (step_low_before lt -1e29) + (step_low_after lt -1e29)
 let failed = failed + (step_high_before lt -1e29) + (step_high_after lt -1e29)
 let failed = failed + (range_up_after lt -1e29) + (range_down_after lt -1e29)
@@ -167,8 +155,8 @@ let stack_replica_low_ua = stack_replica_low * 1e6
 let stack_replica_high_ua = stack_replica_high * 1e6
 let driver_replica_low_ua = driver_replica_low * 1e6
 let driver_replica_high_ua = driver_replica_high * 1e6
-let stack_low_ma = -(stack_p_low + stack_n_low) * 0.5e3
-let stack_high_ma = -(stack_p_high + stack_n_high) * 0.5e3
+let stack_low_ma = -stack_low * 0.5e3
+let stack_high_ma = -stack_high * 0.5e3
 let overshoot_low = overshoot[0]
 let overshoot_high = overshoot[1]
 let settle_low = settle[0]

@@ -6,7 +6,7 @@
 * which holds the same schedule.
 .param f0=2.44e9
 .param tcycle={1/f0}
-.param p_first=-30 p_coarse=2 n_coarse=8 p_fine=0.5 levels=53
+* The deck sets the levels (p_first, p_coarse, n_coarse, p_fine, levels).
 .param tstop={(101+50*(levels-1))*tcycle}
 .func level_dbm(k) {p_first + p_coarse*min(k, n_coarse) + p_fine*max(k - n_coarse, 0)}
 .func level_index(u) {u < 100 ? 0 : min(floor((u - 100)/50) + 1, levels - 1)}
