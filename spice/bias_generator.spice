@@ -22,14 +22,14 @@ xdriver_leg_cascode driver_cascode_gate iref driver_leg vss sky130_fd_pr__nfet_g
 * Hold RANGE low when it floats
 xrange_pulldown range vss vss sky130_fd_pr__res_high_po w=0.35 l=326  $ about 325 kohm, 6 uA at 1.98 V
 
-* Mirror the stack current by 4
-* The stack runs in deep class AB, 3.8 mA a side high and 2.6 mA low, because at 6 mA a side its gain falls steadily from the first level and P1dB came out 4 dB lower.
+* Mirror the stack current by 3.5
+* The stack runs in deep class AB, 3.4 mA a side high and 2.2 mA low, because at 6 mA a side its gain falls steadily from the first level and P1dB came out 4 dB lower.
 * The cascode gate sits one IR drop below the diode gate, which keeps the main devices near saturation without a bias branch.
 xstack_diode stack_diode_middle stack_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ four 2 um units, 1.9 uA/um in the high range
 xstack_diode_cascode stack_mirror_gate stack_cascode_gate stack_diode_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ matches the diode
 xstack_bias stack_mirror_gate stack_cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm, 0.3 V at 15 uA
-xstack_out stack_out_middle stack_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.94  $ 16 units, 60 uA out
-xstack_out_cascode replica_drain stack_cascode_gate stack_out_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.94  $ 16 units
+xstack_out stack_out_middle stack_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 nf=14 ad=4.06 as=4.35 pd=32.06 ps=34.36  $ 14 units, 52.5 uA out
+xstack_out_cascode replica_drain stack_cascode_gate stack_out_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 nf=14 ad=4.06 as=4.35 pd=32.06 ps=34.36  $ 14 units
 
 * Replicate M1 and M2 at 1/64
 * The M2 replica needs a deep n-well of its own in layout. Its well diodes are left out here, because the kit's well diode gives a stepped DC current in ngspice that stalls the transient.

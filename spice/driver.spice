@@ -29,7 +29,7 @@ xneutral_n outp gate_n sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ 11.5 fF, equal
 
 * Set the gain
 * Each shunt returns to vdd rather than across the pair, so that it also damps the common mode that the neutralization feeds back.
-xshunt_p outp vdd vss sky130_fd_pr__res_high_po w=1 l=7 $ 2.65 kohm, sets the chain gain near 19 dB at tt
-xshunt_n outn vdd vss sky130_fd_pr__res_high_po w=1 l=7 $ 2.65 kohm, sets the chain gain near 19 dB at tt
+xshunt_p outp vdd vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.6 kohm, sets the chain gain near 18 dB at tt
+xshunt_n outn vdd vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.6 kohm, sets the chain gain near 18 dB at tt
 
 .ends driver

@@ -1,0 +1,94 @@
+DAESP design notes
+==================
+
+Each note records a design failure met while building DAESP, its cause and
+its fix. Figures are from the schematic at tt unless a note names a corner.
+
+Driver
+------
+
+The first 8.5 nH driver load peaked at 2.92 GHz and gave 3.3 dB less gain at
+2.44 GHz. The drain node is about 0.34 pF rather than 0.5 pF, because the
+bottom stack device's gate is seen through its 2 pF DC block. The load was
+resized to 12.35 nH on a one-device stand-in load.
+
+In the whole chain the 12.35 nH tank then peaked at 2.16 GHz, 3 dB down at
+2.44 GHz. The real stage input, its wires and the neutralization add about
+0.1 pF to the drain node. The load is now 9.5 nH, tuned with the whole chain
+in ``sparams``.
+
+A 644 ohm shunt across each tank half held the driver to 6 dB and the chain to
+13 dB, below the 15 dB row. The stage gain had been overestimated. The shunt
+was raised to 2.65 kohm, and to 3.6 kohm after the stack current was lowered
+(below). k stays above 1000 at every corner.
+
+A single 100 ohm res_high_po gate feed would be shorter than its contact head
+allows. Each side uses two 203 ohm resistors in parallel.
+
+The diode-connected driver replica sits at Vds = Vgs while the driver drains
+sit at VDD, and DIBL at L = 0.5 um adds about 25 % of current between the two.
+The driver drew 1.88 mA a side instead of 1.5 mA. The driver mirror ratio is
+now 6 instead of 7.5.
+
+Power stage
+-----------
+
+The kit's p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``)
+returns a stepped DC current in ngspice, zero in reverse bias and steps of a
+few microamperes in forward bias. It took about 11 Newton iterations a time
+point and made the chain bench run 5.5 minutes instead of 42 s. Each p-well
+junction is now its capacitance at 0.8 V, computed from the kit's own corner
+parameters. The substrate to deep n-well diode does not show the problem and
+stays a kit diode.
+
+Gate capacitors from the stacked-transistor load equation (1235, 277 and
+153 fF) gave M4 34 % of the swing and a 1.80 V peak at ss_cold_high and 3.6 V.
+C3 and C4 were cut to 220 and 110 fF. The equation's inputs come from one
+device at 6 mA, which was the stack current at the time.
+
+With 6 mA a side the stack's gain fell steadily from the smallest level, as
+the device moves from class A towards class B, and P1dB at tt was 8 dBm. At
+3.8 mA a side the gain stayed within 0.5 dB up to compression at tt, but at
+ff_cold_low it still sagged 1 dB at low drive, which gave 12.2 dBm and a PAE
+of 15.7 %. The stack now idles at 3.4 mA a side in the high range, which gave
+16.2 dBm and 26.1 % at ff_cold_low and 13.6 dBm and 21.9 % at ss_hot_high,
+with a 240 ohm differential load.
+
+In the low range at 1.3 mA a side the gain expanded by 8 dB before it
+compressed, and the sweep ended before the gain fell 1 dB below its first
+level. The low range now idles at 2.2 mA a side, and its sweep reaches
++12 dBm available input.
+
+The divider's three equal resistors left M1 short of swing at ss_cold_low,
+because M1's mean drain falls about 0.07 V at compression. The bottom resistor
+is now the largest of the three, which moved about 0.07 V of DC from M3 to M1.
+
+Bias generator
+--------------
+
+Mirror legs narrower than the reference carried 15 % less current. Every leg
+is now built from identical 2.5 um fingers.
+
+Leg cascodes gated by vg2 left the legs at 0.46 V against the reference's
+0.79 V, 4 % low at ss_cold_low. They are now gated from a thick-oxide diode
+above the reference.
+
+A 10 uA source follower with 2 pF of compensation gave 10 to 14 % overshoot on
+vb1, because the 5 kohm feeds and the gate networks form a pole-zero doublet
+at 4 to 13 MHz. The follower now carries 20 uA with W = 40 um, and 1 pF puts
+the loop's crossover above the doublet. Without the capacitor the phase margin
+was 35 to 40 degrees.
+
+Benches
+-------
+
+The sweep's envelope source was first written with its expression in braces,
+which ngspice evaluates once as a parameter. The envelope is now a plain
+behavioural expression of time.
+
+The stop time reached ngspice through a parameter printed with six digits,
+which cut the last level short by a fraction of a cycle. The transient now runs
+one cycle past the last level.
+
+The bias step deck's settling check could never trip, because its window ended
+where the late test began. The window now runs through the final average.
