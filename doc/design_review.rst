@@ -72,8 +72,8 @@ First review
    * - R7
      - A 5 nH driver load resonates near 3 GHz and costs 5 to 10 dB of gain.
      - Serious
-     - The load is sized on the real drain node. It came out at 12.35 nH,
-       because M1's gate is seen through its 2 pF DC block.
+     - The load is sized on the real drain node of the whole chain. It came
+       out at 9.5 nH, because M1's gate is seen through its 2 pF DC block.
      - ``sparams`` gain_min_db over 2.40 to 2.48 GHz at every corner.
    * - R8
      - Cross-coupled neutralization doubles Cgd for the common mode, which no

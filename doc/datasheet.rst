@@ -1,0 +1,96 @@
+DAESP datasheet
+===============
+
+DAESP is a 2.44 GHz two-range differential power amplifier on SKY130. You
+drive it from a 50 ohm source through the off-core input balun, and it
+delivers its power into 50 ohm through the off-core output match and balun,
+which also feeds VDD to the stack drains. Every figure on this page is from
+the schematic with estimated wire loads. The power stage is not drawn yet, so
+no figure is extracted.
+
+Operation
+---------
+
+You select the range with the static RANGE pin. At 1.2 V or more the high
+range is on, with the stack idling at about 3.4 mA a side and the driver at
+about 1.5 mA a side. At 0.4 V or less, or with the pin open, the low range
+idles at about 2.2 mA a side in the stack and 0.9 mA a side in the driver.
+The bias generator needs the 20 uA reference current at IREF. Without it every
+mirror is off and the stack draws only leakage.
+
+Both ranges run the stack in deep class AB, so the supply current rises with
+drive. At high-range P1dB at typical the amplifier draws about 43 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply VDD
+     - 3.0 to 3.6 V, ramped in 1 us or more
+   * - Temperature
+     - -40 to 85 C
+   * - Carrier
+     - 2.40 to 2.48 GHz
+   * - IREF
+     - 20 uA sunk, from a source of 10 Mohm or more
+   * - RANGE
+     - 1.8 V CMOS level, at most 1.98 V, about 325 kohm pull-down on chip
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - rfin_p, rfin_n
+     - input
+     - driver gates, AC-coupled inside the driver, about 100 ohm each
+   * - rfout_p, rfout_n
+     - output
+     - top drains of the two stacks, returned to VDD by the output network
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - ground
+     - substrate and the sources of the bottom devices
+   * - iref
+     - input
+     - 20 uA reference current
+   * - range
+     - input
+     - range select
+
+Off-core networks
+-----------------
+
+The networks in ``spice/networks.spice`` are lumped models whose inductors and
+capacitors each have Q = 10 at 2.44 GHz. The input is a lattice balun from
+50 ohm to the driver's 200 ohm differential input. The output is a lattice
+balun from a 240 ohm differential drain load to 50 ohm, behind 20 pF DC blocks.
+The VDD feed is a 6 nH choke to a decoupled centre tap on each drain, with
+0.3 pF of shunt capacitance on each drain.
+
+Results at every corner
+-----------------------
+
+The table below comes from the whole ``signoff run signoff/daesp.toml`` of
+this revision. Each cell gives the value at that corner, then its extra runs
+(at 3.6 V, and at 85 C and 3.6 V for the fast-corner stress row) after a slash.
+The low-range quiescent current is given over its 20 mismatch samples at
+typical. The corners are tt (3.3 V, 27 C), ss_cold_low and ss_cold_high
+(3.0 V, -40 C, low and high resistors and capacitors), ss_hot_high (3.0 V,
+85 C) and ff_cold_low (3.6 V, -40 C).
+
+.. include:: datasheet_table.rst
+
+Not yet shown
+-------------
+
+The model rows (model P1dB, its agreement with the transistors within 0.5 dB,
+and two-tone IMD3 at 6 dB back-off) are not built. The power stage has no
+layout, so no row is judged on an extracted netlist.

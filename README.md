@@ -56,36 +56,49 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test`, runs
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads, made by
-`make sim` at typical (tt, 3.3 V, 27 C). The power stage is not drawn yet, so
-nothing here is extracted. The corner results of the last whole run are in
-`doc/datasheet.rst`.
+a whole `signoff run signoff/daesp.toml` of this revision. The power stage is
+not drawn yet, so nothing here is extracted. The worst corner is over tt,
+ss_cold_low, ss_cold_high, ss_hot_high and ff_cold_low, and the stress rows run
+at 3.6 V at every corner. `doc/datasheet.rst` gives every corner.
 
-| figure | limit | typical | bench |
-|---|---|---|---|
-| high-range output P1dB | at least 12 dBm | 15.4 dBm | power_high |
-| low-range output P1dB | at least 3 dBm | 16.2 dBm | power_low |
-| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 17.3 dB | sparams |
-| high-range PAE at P1dB | at least 20 % | 25.3 % | power_high |
-| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.67 V | power_high |
-| lowest k, 0.1 to 10 GHz, high and low range | above 1 | 5990 and 8500 | sparams |
-| low-range quiescent current, worst of 20 mismatch samples | at most 9 mA | 8.60 mA | quiescent |
-| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 17.4 dB | chain |
-| common-mode mu, high and low range | above 1 | 1.150 and 1.149 | sparams |
+| figure | limit | typical | worst corner | bench |
+|---|---|---|---|---|
+| high-range output P1dB | at least 12 dBm | 15.8 dBm | 13.6 dBm (ss_cold_low) | power_high |
+| low-range output P1dB | at least 3 dBm | 16.4 dBm | 14.5 dBm (ss_hot_high) | power_low |
+| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 16.8 dB | 16.0 dB (ss_hot_high) | sparams |
+| high-range PAE at P1dB | at least 20 % | 26.2 % | 21.9 % (ss_hot_high) | power_high |
+| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.68 V | 1.91 V (ss_cold_high) | power_high |
+| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.63 V | power_high |
+| lowest k, 0.1 to 10 GHz, high range | above 1 | 6380 | 1083 (ss_cold_high) | sparams |
+| lowest k, 0.1 to 10 GHz, low range | above 1 | 9180 | 1499 (ss_cold_high) | sparams |
+| low-range quiescent current, 20 mismatch samples | at most 9 mA | 5.75 to 7.81 mA | typical only | quiescent |
+| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 16.9 dB | 16.1 dB (ss_hot_high) | chain |
+| common-mode mu, high range | above 1 | 1.149 | 1.108 (ss_hot_high) | sparams |
+| common-mode mu, low range | above 1 | 1.148 | 1.109 (ss_hot_high) | sparams |
+| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 5.0 % | 5.4 % (ss_hot_high) | bias_step |
+
+The model rows (model P1dB, its agreement with the transistors, and the
+stretch row on IMD3) are not built yet and stand in `signoff/pending`, as do
+the drawn power stage and its planted fault. The stress design target of
+1.85 V is not met at ss_cold_high with 3.6 V, although the 2.0 V limit is.
 
 ## CPU time
 
-Each bench's CPU time at tt from the last `make sim`, with every run on one
-thread. The power benches run three sweeps (the corner supply, 3.6 V, and 3.6 V
-at 85 C) and quiescent runs 20 mismatch samples.
+Each bench's CPU time at tt, user and system together, from `make sim` of this
+revision, with every ngspice run on one thread. power_high runs three sweeps at
+tt (the corner supply, 3.6 V, and 3.6 V at 85 C), and quiescent runs 20
+mismatch samples. The whole `signoff run signoff/daesp.toml` of this revision,
+every corner and the planted fault, took 24 CPU minutes and 3.8 minutes of
+wall time on 8 cores.
 
 | bench | CPU time at tt |
 |---|---|
-| power_high | 172 s |
+| power_high | 176 s |
 | power_low | 51 s |
 | sparams | 3 s |
-| quiescent | 33 s |
-| chain | 43 s |
-| bias_step | 10 s |
+| quiescent | 34 s |
+| chain | 55 s |
+| bias_step | 9 s |
 
 ## Layout of the repository
 
