@@ -35,6 +35,8 @@ Xfeed drain_p drain_n stack_supply output_feed
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * Keep the probed nodes and the two replica currents
 save v(vb1) v(vbd) v(iref) v(range) v(vg2) v(drain_p) i(vsupply) i(vstack)
 save @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -60,12 +62,6 @@ let stack_low = missing
 let stack_high = missing
 let iref_low = missing
 let iref_high = missing
-let step_low_before = missing
-let step_low_after = missing
-let step_high_before = missing
-let step_high_after = missing
-let range_up_after = missing
-let range_down_after = missing
 
 * Average the settled levels
 meas tran vb1_low avg v(vb1) from=4.5u to=5u > /dev/null
@@ -83,69 +79,15 @@ meas tran stack_high avg i(vstack) from=12.5u to=13u > /dev/null
 meas tran iref_low avg v(iref) from=4.5u to=5u > /dev/null
 meas tran iref_high avg v(iref) from=12.5u to=13u > /dev/null
 
-* Average before and after each change
-meas tran step_low_before avg v(vb1) from=4.8u to=5u > /dev/null
-meas tran step_low_after avg v(vb1) from=6.5u to=7u > /dev/null
-meas tran step_high_before avg v(vb1) from=12.8u to=13u > /dev/null
-meas tran step_high_after avg v(vb1) from=14.5u to=15u > /dev/null
-meas tran range_up_after avg v(vb1) from=12u to=12.5u > /dev/null
-meas tran range_down_after avg v(vb1) from=19.5u to=20u > /dev/null
-
 * Check that every measure succeeded
 let failed = (vb1_low lt -1e29) + (vb1_high lt -1e29) + (vbd_low lt -1e29) + (vbd_high lt -1e29)
 let failed = failed + (stack_replica_low lt -1e29) + (stack_replica_high lt -1e29)
 let failed = failed + (driver_replica_low lt -1e29) + (driver_replica_high lt -1e29)
 let failed = failed + (supply_low lt -1e29) + (supply_high lt -1e29) + (iref_low lt -1e29) + (iref_high lt -1e29)
 let failed = failed + (stack_low lt -1e29) + (stack_high lt -1e29)
-let failed = failed + (step_low_before lt -1e29) + (step_low_after lt -1e29)
-let failed = failed + (step_high_before lt -1e29) + (step_high_after lt -1e29)
-let failed = failed + (range_up_after lt -1e29) + (range_down_after lt -1e29)
 
-* Find overshoot and 1 % settling of each change
-* A change is settled after its last sample outside 1 % of its size, and must stay settled through its final average.
-let response = v(vb1)
-let start = vector(4)
-let finish = vector(4)
-let stop = vector(4)
-let level_before = vector(4)
-let level_after = vector(4)
-let start[0] = 5u
-let finish[0] = 6.5u
-let stop[0] = 7u
-let level_before[0] = step_low_before
-let level_after[0] = step_low_after
-let start[1] = 13u
-let finish[1] = 14.5u
-let stop[1] = 15u
-let level_before[1] = step_high_before
-let level_after[1] = step_high_after
-let start[2] = 9u
-let finish[2] = 12u
-let stop[2] = 12.5u
-let level_before[2] = vb1_low
-let level_after[2] = range_up_after
-let start[3] = 17u
-let finish[3] = 19.5u
-let stop[3] = 20u
-let level_before[3] = step_high_after
-let level_after[3] = range_down_after
-let overshoot = vector(4)
-let settle = vector(4)
-let late = 0
-let index = 0
-while index lt 4
-  let change = level_after[index] - level_before[index]
-  let size = abs(change)
-  let direction = change / size
-  let inside = (time ge start[index]) * (time le stop[index])
-  let beyond = direction * (response - level_after[index]) * inside
-  let overshoot[index] = 100 * vecmax(beyond) / size
-  let outside = (abs(response - level_after[index]) gt 0.01 * size) * inside
-  let last_outside = vecmax(outside * time)
-  let settle[index] = (last_outside - start[index]) * 1e9
-  let late = late + (last_outside ge finish[index])
-  let index = index + 1
-end
+* Keep vb1 for the step post script
+wrdata step.txt v(vb1)
 
 * Convert to the printed units
 * The block's current adds IREF, less the part that the 10 Mohm source resistance keeps.
@@ -157,12 +99,6 @@ let driver_replica_low_ua = driver_replica_low * 1e6
 let driver_replica_high_ua = driver_replica_high * 1e6
 let stack_low_ma = -stack_low * 0.5e3
 let stack_high_ma = -stack_high * 0.5e3
-let overshoot_low = overshoot[0]
-let overshoot_high = overshoot[1]
-let settle_low = settle[0]
-let settle_high = settle[1]
-let settle_up = settle[2]
-let settle_down = settle[3]
 
 * Print the figures
 if finished eq 0
@@ -171,28 +107,18 @@ else
   if failed gt 0
     echo "bias_step: error, $&failed measures failed, no figures printed"
   else
-    if late gt 0
-      echo "bias_step: error, $&late changes did not settle inside their windows, no figures printed"
-    else
-      echo "vb1_v_low = $&vb1_low"
-      echo "vb1_v_high = $&vb1_high"
-      echo "vbd_v_low = $&vbd_low"
-      echo "vbd_v_high = $&vbd_high"
-      echo "stack_replica_ua_low = $&stack_replica_low_ua"
-      echo "stack_replica_ua_high = $&stack_replica_high_ua"
-      echo "driver_replica_ua_low = $&driver_replica_low_ua"
-      echo "driver_replica_ua_high = $&driver_replica_high_ua"
-      echo "stack_ma_low = $&stack_low_ma"
-      echo "stack_ma_high = $&stack_high_ma"
-      echo "bias_ua_low = $&block_low_ua"
-      echo "bias_ua_high = $&block_high_ua"
-      echo "vb1_overshoot_pct_low = $&overshoot_low"
-      echo "vb1_overshoot_pct_high = $&overshoot_high"
-      echo "vb1_settle_ns_low = $&settle_low"
-      echo "vb1_settle_ns_high = $&settle_high"
-      echo "vb1_range_settle_ns_up = $&settle_up"
-      echo "vb1_range_settle_ns_down = $&settle_down"
-    end
+    echo "vb1_v_low = $&vb1_low"
+    echo "vb1_v_high = $&vb1_high"
+    echo "vbd_v_low = $&vbd_low"
+    echo "vbd_v_high = $&vbd_high"
+    echo "stack_replica_ua_low = $&stack_replica_low_ua"
+    echo "stack_replica_ua_high = $&stack_replica_high_ua"
+    echo "driver_replica_ua_low = $&driver_replica_low_ua"
+    echo "driver_replica_ua_high = $&driver_replica_high_ua"
+    echo "stack_ma_low = $&stack_low_ma"
+    echo "stack_ma_high = $&stack_high_ma"
+    echo "bias_ua_low = $&block_low_ua"
+    echo "bias_ua_high = $&block_high_ua"
   end
 end
 .endc

@@ -1,12 +1,10 @@
 """Chain gain and common-mode kick decay from the chain bench."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from daesp import report
 from daesp.sweep import available_power, dbm, load_power
 from daesp.waveform import MeasurementError, column, extremes, phasor, read_wrdata
 
@@ -57,18 +55,7 @@ def measure(data):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_wrdata(folder / "chain.txt"))
-    except MeasurementError as error:
-        print(f"chain_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"chain_post: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report.run("chain_post", lambda folder: measure(read_wrdata(folder / "chain.txt")))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Power sweep figures from the sweep waveform of a power bench."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from daesp import report
 from daesp.sweep import (available_power, compression_point, dbm, interpolate,
                          load_power, power_added_efficiency, worst)
 from daesp.waveform import MeasurementError, column, extremes, mean, phasor, read_wrdata
@@ -112,18 +110,7 @@ def measure(data):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_wrdata(folder / "sweep.txt"))
-    except MeasurementError as error:
-        print(f"power_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"power_post: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report.run("power_post", lambda folder: measure(read_wrdata(folder / "sweep.txt")))
 
 
 if __name__ == "__main__":

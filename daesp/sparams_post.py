@@ -1,12 +1,10 @@
 """Gain and stability figures from the S-parameter bench."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from daesp import report
 from daesp.stability import (band_gain_db, edwards_sinsky_mu, mixed_mode,
                              read_sparameters, rollett_k)
 from daesp.waveform import MeasurementError
@@ -47,18 +45,7 @@ def measure(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(folder)
-    except MeasurementError as error:
-        print(f"sparams_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"sparams_post: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report.run("sparams_post", measure)
 
 
 if __name__ == "__main__":

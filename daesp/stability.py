@@ -1,11 +1,9 @@
 """S-parameter reduction: gain, Rollett k, Edwards-Sinsky mu, mixed mode."""
 
-from pathlib import Path
-
 import numpy as np
 import skrf
 
-from daesp.waveform import MeasurementError
+from daesp.waveform import MeasurementError, read_columns
 
 
 def read_sparameters(path, ports, z0=50.0):
@@ -13,16 +11,10 @@ def read_sparameters(path, ports, z0=50.0):
 
     ports lists the ngspice port numbers to keep, in the order wanted.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such S-parameter file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no data rows")
+    names, data = read_columns(path)
 
     # Map header columns
-    names = lines[0].split()
-    if not names or names[0] != "frequency":
+    if names[0] != "frequency":
         raise MeasurementError(f"{path}: header does not start with frequency")
     columns = {}
     for index, name in enumerate(names[1:], start=1):
@@ -30,24 +22,6 @@ def read_sparameters(path, ports, z0=50.0):
     for key, found in columns.items():
         if len(found) != 2:
             raise MeasurementError(f"{path}: {key} is not one real and one imaginary column")
-
-    # Parse rows strictly
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from None
-    if not rows:
-        raise MeasurementError(f"{path}: no data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite values")
 
     # Assemble the matrix
     count = len(ports)

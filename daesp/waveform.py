@@ -10,11 +10,11 @@ class MeasurementError(RuntimeError):
     """A measurement that cannot be made from the data given."""
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Header names and data rows of an ngspice wrdata file, read strictly."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no such waveform file")
+        raise MeasurementError(f"{path}: no such data file")
     lines = path.read_text().splitlines()
     if len(lines) < 2:
         raise MeasurementError(f"{path}: no data rows")
@@ -42,6 +42,12 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
+    return names, data
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = read_columns(path)
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
