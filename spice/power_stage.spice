@@ -51,13 +51,13 @@ XC4AN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equ
 XC4BN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
 
 * Stack the positive side
-XM1P node1_p gate1_p vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ 6 mA at 18.75 uA/um, swing for 90 ohm
+XM1P node1_p gate1_p vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ about 40 mA peak a side at P1dB into 120 ohm, from 3.4 mA idle
 XM2P node2_p gate2_p node1_p node1_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 XM3P node3_p gate3_p node2_p node2_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 XM4P outp gate4_p node3_p node3_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 
 * Stack the negative side
-XM1N node1_n gate1_n vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ 6 mA at 18.75 uA/um, swing for 90 ohm
+XM1N node1_n gate1_n vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ about 40 mA peak a side at P1dB into 120 ohm, from 3.4 mA idle
 XM2N node2_n gate2_n node1_n node1_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 XM3N node3_n gate3_n node2_n node2_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 XM4N outn gate4_n node3_n node3_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
