@@ -6,7 +6,8 @@ DAESP whole chain from power-up
 
 * Timing
 * The tone starts after the supply ramp has settled, and the common-mode
-* kick follows once the tone has ramped down.
+* kick follows once the tone has ramped down. The post script holds the
+* same timing.
 .param f0=2.44e9
 .param tcycle={1/f0}
 .param tone_start=1.3u

@@ -59,6 +59,16 @@ compressed, and the sweep ended before the gain fell 1 dB below its first
 level. The low range now idles at 2.2 mA a side, and its sweep reaches
 +12 dBm available input.
 
+While the stage was designed on its own bench with the kit's p-well diodes,
+the trapezoidal transient stopped with "timestep too small" near 105 ns at tt.
+Gear integration and looser absolute tolerances got that bench through. The
+project's benches no longer need either, because the p-well junctions are now
+capacitances.
+
+The first high-range sweep ended at -2 dBm available input, where the class-AB
+stack had compressed only 0.8 dB, so no P1dB could be read. The fine steps now
+run to +8 dBm.
+
 The divider's three equal resistors left M1 short of swing at ss_cold_low,
 because M1's mean drain falls about 0.07 V at compression. The bottom resistor
 is now the largest of the three, which moved about 0.07 V of DC from M3 to M1.

@@ -9,16 +9,17 @@ OMEGA = 2 * np.pi * FREQUENCY
 R_OPT = 90.0 / 4
 STACK = 4
 
-# Device figures at tt, 27 C, 6 mA, Vds 0.75 V, from the ngspice run
-# device_ac.spice (AC at 2.44 GHz on one w=320 l=0.15 nf=64 device).
+# Device figures at tt, 27 C, 6 mA, Vds 0.75 V, from a one-device ngspice AC
+# run at 2.44 GHz on one w=320 l=0.15 nf=64 device. That characterisation
+# deck was run during design and is not kept among the project's benches.
 C_GG = 394.0e-15
 C_GD = 78.8e-15
 C_DD = 184.0e-15
 G_DS = 3.73e-3
 
 # Fundamental transconductance I1/Vgs1 at 12.5 mA average drain current,
-# the P1dB current of one side, from the one-device transient
-# onedevice_tt.spice (gate drive 0.267 V peak, drain held at 0.73 V).
+# the P1dB current of one side, from a one-device transient at tt (gate
+# drive 0.267 V peak, drain held at 0.73 V), also run during design only.
 GM_FUNDAMENTAL = 0.0674
 
 # Well diode parameters at tt, typed in from the kit's models of
