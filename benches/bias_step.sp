@@ -1,5 +1,6 @@
 DAESP bias generator step response
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/well_junctions.spice
 
 * Ramp the supply over 2 us
 vsupply vdd 0 pwl(0 0 2u {vdd})
@@ -26,7 +27,9 @@ Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
 * The stage's inputs sit on an AC ground, as behind the driver's tank, and
 * its drains are fed from a supply of their own through the output feed.
 vstack stack_supply 0 pwl(0 0 2u {vdd})
-Xstage divider_supply divider_supply drain_p drain_n vb1 vg2 vg3 vg4 0 power_stage
+Xstage divider_supply divider_supply drain_p drain_n vb1 vg2 vg3 vg4 0
++ node1_p node2_p node3_p node1_n node2_n node3_n power_stage
+Xwells node1_p node2_p node3_p drain_p node1_n node2_n node3_n drain_n 0 well_junctions
 Xfeed drain_p drain_n stack_supply output_feed
 
 * Tighten the tolerances

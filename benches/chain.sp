@@ -3,6 +3,7 @@ DAESP whole chain from power-up
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
 .include $ROOT/spice/wires.spice
+.include $ROOT/spice/well_junctions.spice
 
 * Timing
 * The tone starts after the supply ramp has settled, and the common-mode

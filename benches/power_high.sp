@@ -5,5 +5,6 @@ DAESP high-range power sweep
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
 .include $ROOT/spice/wires.spice
+.include $ROOT/spice/well_junctions.spice
 .include $ROOT/benches/power_sweep.spice
 .end

@@ -3,6 +3,7 @@ DAESP quiescent current from power-up
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
 .include $ROOT/spice/wires.spice
+.include $ROOT/spice/well_junctions.spice
 
 * Supply ramp, then steps to 3.0 V and 3.6 V
 Vdd vdd 0 pwl(0 0 1u {vdd} 3u {vdd} 3.1u 3.0 3.5u 3.0 3.6u 3.6 4u 3.6)

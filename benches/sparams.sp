@@ -3,6 +3,7 @@ DAESP S-parameters in both ranges
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
 .include $ROOT/spice/wires.spice
+.include $ROOT/spice/well_junctions.spice
 
 * Supply, reference and range pin
 Vdd vdd 0 {vdd}

@@ -35,7 +35,7 @@ def device_voltages(data):
     voltages = {}
     for side in SIDES:
         drain = column(data, f"v(rfout_{side})")
-        inner = [column(data, f"v(xdut.xstage.node{index}_{side})") for index in (1, 2, 3)]
+        inner = [column(data, f"v(xdut.node{index}_{side})") for index in (1, 2, 3)]
         nodes = [np.zeros_like(drain)] + inner + [drain]
         for index, device in enumerate(DEVICES):
             voltages[device + side] = nodes[index + 1] - nodes[index]

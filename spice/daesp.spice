@@ -6,7 +6,9 @@ Xdriver rfin_p rfin_n drvp drvn vbd vdd vss driver
 Xload drvp drvn vdd driver_load
 
 * Four-stack power stage
-Xstage drvp drvn rfout_p rfout_n vb1 vg2 vg3 vg4 vss power_stage
+Xstage drvp drvn rfout_p rfout_n vb1 vg2 vg3 vg4 vss
++ node1_p node2_p node3_p node1_n node2_n node3_n power_stage
+Xwells node1_p node2_p node3_p rfout_p node1_n node2_n node3_n rfout_n vss well_junctions
 
 * Bias
 Xdivider vdd vg2 vg3 vg4 vss bias_divider

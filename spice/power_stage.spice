@@ -5,10 +5,11 @@
 * 31 inner plus 2 end source strips (0.28 and 0.29 um), perimeters with
 * the gate edge included as the kit's permod=1 models expect.
 
-* Each upper device sits in an isolated p-well inside its own deep n-well.
-* The wells are estimated from a drawn device of 28 x 5 um active with a
-* p-tap ring, giving a p-well of about 31 x 8 um (249 um2, 78 um) and a
-* deep n-well with its n-well ring of about 35 x 12 um (420 um2, 94 um).
+* Each upper device sits in an isolated p-well inside its own deep n-well,
+* the p-well tied to the device's source and the deep n-well to its drain.
+* The cell holds only what Magic extracts. The well junctions beyond
+* Magic's area capacitance are in well_junctions, which reaches the inner
+* stack nodes through their ports.
 
 * Gate capacitors C2, C3, C4 come from scripts/gate_capacitors.py, the
 * stacked-transistor load equation of "A Ka-band two-stage differential
@@ -19,6 +20,7 @@
 * same paper.
 
 .subckt power_stage inp inn outp outn vb1 vg2 vg3 vg4 vss
++ node1_p node2_p node3_p node1_n node2_n node3_n
 
 * Couple the inputs
 XCINP inp gate1_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, 65 ohm at 2.44 GHz
@@ -61,28 +63,5 @@ XM1N node1_n gate1_n vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 
 XM2N node2_n gate2_n node1_n node1_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 XM3N node3_n gate3_n node2_n node2_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
 XM4N outn gate4_n node3_n node3_n sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares
-
-* Model the p-wells to their deep n-wells
-* Each p-well junction is its capacitance at 0.8 V reverse bias, from the
-* kit's own pw2dn parameters, because the kit's pw2dn diode takes ngspice
-* about 11 Newton iterations a time point and makes every transient eight
-* times slower. Its Vds never falls below 0.1 V, so the junction carries no
-* DC current worth modelling.
-.param well_junction={249*sw_pw_dnw_cj*1e-12/pow(1 + 0.8/0.58758, 0.33982)
-+ + 78*3.743e-16*sw_func_pw_dnw_cj/pow(1 + 0.8/0.5348, 0.23357)}
-CW2P node1_p node2_p {well_junction}  $ M2 p-well, 249 um2 and 78 um, about 95 fF at tt
-CW3P node2_p node3_p {well_junction}  $ M3 p-well
-CW4P node3_p outp {well_junction}  $ M4 p-well
-CW2N node1_n node2_n {well_junction}  $ M2 p-well
-CW3N node2_n node3_n {well_junction}  $ M3 p-well
-CW4N node3_n outn {well_junction}  $ M4 p-well
-
-* Model the deep n-wells to the substrate
-XD2P vss node2_p sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M2 deep n-well
-XD3P vss node3_p sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M3 deep n-well
-XD4P vss outp sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M4 deep n-well
-XD2N vss node2_n sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M2 deep n-well
-XD3N vss node3_n sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M3 deep n-well
-XD4N vss outn sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=94  $ M4 deep n-well
 
 .ends power_stage

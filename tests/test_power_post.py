@@ -43,7 +43,7 @@ def synthetic_sweep(gain_db=20.0, knee_dbm=-6.0, supply=3.3, current=0.02, drop=
     for side, sign in (("p", 1.0), ("n", -1.0)):
         data[f"v(rfout_{side})"] = supply + 4 * swing * sign * np.sin(phase)
         for node in (1, 2, 3):
-            data[f"v(xdut.xstage.node{node}_{side})"] = (0.8 * node - drop * (node == 1)
+            data[f"v(xdut.node{node}_{side})"] = (0.8 * node - drop * (node == 1)
                                                      + node * swing * sign * np.sin(phase))
     return data
 
@@ -79,7 +79,7 @@ def test_lower_m1_split_moves_the_worst():
 
 def test_missing_vector_fails():
     data = synthetic_sweep()
-    del data["v(xdut.xstage.node2_p)"]
+    del data["v(xdut.node2_p)"]
     with pytest.raises(MeasurementError):
         power_post.measure(data)
 
