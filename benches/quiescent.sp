@@ -34,14 +34,24 @@ tran 1n 4u
 let failed = 0
 meas tran idle_low_a avg i(Vdd) from=1.8u to=2.0u
 meas tran idle_high_a avg i(Vdd) from=2.8u to=3.0u
+meas tran stack_low_a avg i(Vstack) from=1.8u to=2.0u
+meas tran stack_high_a avg i(Vstack) from=2.8u to=3.0u
 meas tran stack_3v0_a avg i(Vstack) from=3.3u to=3.5u
 meas tran stack_3v6_a avg i(Vstack) from=3.8u to=4.0u
+meas tran replica_low_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=1.8u to=2.0u
+meas tran replica_high_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=2.8u to=3.0u
 meas tran replica_3v0_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=3.3u to=3.5u
 meas tran replica_3v6_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=3.8u to=4.0u
 if length(idle_low_a) < 1 or length(idle_high_a) < 1
   let failed = 1
 end
 if length(stack_3v0_a) < 1 or length(stack_3v6_a) < 1
+  let failed = 1
+end
+if length(stack_low_a) < 1 or length(stack_high_a) < 1
+  let failed = 1
+end
+if length(replica_low_a) < 1 or length(replica_high_a) < 1
   let failed = 1
 end
 if length(replica_3v0_a) < 1 or length(replica_3v6_a) < 1
@@ -60,9 +70,15 @@ echo "idle_high_ma = $&idle_high_ma"
 echo "stack_3v0_ma = $&stack_3v0_ma"
 echo "stack_3v6_ma = $&stack_3v6_ma"
 
-* Compare the stack with 128 times the M1 replica, both sides together
+* Compare the stack with 128 times the M1 replica
+* Both sides together carry 128 replica widths, in each range at the corner
+* supply and in the high range at 3.0 V and 3.6 V.
+let ratio_low = stack_low_a/(128*replica_low_a)
+let ratio_high = stack_high_a/(128*replica_high_a)
 let ratio_3v0 = stack_3v0_a/(128*replica_3v0_a)
 let ratio_3v6 = stack_3v6_a/(128*replica_3v6_a)
+echo "stack_replica_ratio_low = $&ratio_low"
+echo "stack_replica_ratio_high = $&ratio_high"
 echo "stack_replica_ratio_3v0 = $&ratio_3v0"
 echo "stack_replica_ratio_3v6 = $&ratio_3v6"
 .endc
