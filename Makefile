@@ -2,18 +2,26 @@
 CONFIG := signoff/daesp.toml
 BENCHES := power_high power_low sparams quiescent chain bias_step
 CORNER := tt
+PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: sim test signoff plots
+.PHONY: sim test signoff plots layout packages
+
+# Install the Python packages
+# pip runs only when an import fails, so that a machine that has them stays offline.
+packages:
+	@python3 -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+	  PIP_ROOT_USER_ACTION=ignore python3 -m pip install --quiet --disable-pip-version-check \
+	  $(PYTHON_PACKAGES)
 
 # Simulate every bench at one corner
-sim:
+sim: packages
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # Run the measurement tests
-test:
+test: packages
 	python3 -m pytest -q tests
 
 # Run sign-off on every configuration
@@ -25,5 +33,12 @@ signoff:
 	done
 
 # Draw the main curves from the last typical runs
-plots:
+plots: packages
 	python3 -m daesp.plots build/signoff doc
+
+# Draw the power stage
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/power_stage.tcl </dev/null
