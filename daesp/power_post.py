@@ -1,5 +1,6 @@
 """Power sweep figures from the sweep waveform of a power bench."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -42,8 +43,8 @@ def device_voltages(data):
     return voltages
 
 
-def measure(data):
-    """Figures of one power sweep."""
+def measure(data, source_ohm=SOURCE_OHM):
+    """Figures of one power sweep, from a source of the given resistance."""
     time = column(data, "time")
     envelope = column(data, "v(envelope)")
     output = column(data, "v(rfout)")
@@ -57,7 +58,7 @@ def measure(data):
         amplitude_low, amplitude_high = extremes(time, envelope, FREQUENCY, start, MEASURE_CYCLES)
         if amplitude_high - amplitude_low > 1e-6 * max(amplitude_high, 1e-9):
             raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
-        input_w = available_power(amplitude_high, SOURCE_OHM)
+        input_w = available_power(amplitude_high, source_ohm)
         output_w = load_power(phasor(time, output, FREQUENCY, start, MEASURE_CYCLES), LOAD_OHM)
         supply_a = mean(time, supply_current, FREQUENCY, start, MEASURE_CYCLES)
         supply_w = mean(time, supply, FREQUENCY, start, MEASURE_CYCLES) * supply_a
@@ -109,8 +110,13 @@ def measure(data):
     return figures
 
 
-def main():
-    return report.run("power_post", lambda folder: measure(read_wrdata(folder / "sweep.txt")))
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a power sweep")
+    parser.add_argument("--source-ohm", type=float, default=SOURCE_OHM,
+                        help="resistance behind the generator's open-circuit peak")
+    arguments = parser.parse_args(argv)
+    return report.run("power_post", lambda folder: measure(
+        read_wrdata(folder / "sweep.txt"), arguments.source_ohm))
 
 
 if __name__ == "__main__":

@@ -87,3 +87,13 @@ def test_missing_vector_fails():
 def test_sweep_without_compression_fails():
     with pytest.raises(MeasurementError):
         power_post.measure(synthetic_sweep(knee_dbm=10.0))
+
+
+def test_source_resistance_scales_the_input():
+    print("reading the same sweep behind 6 kohm instead of 50 ohm")
+    figures = power_post.measure(synthetic_sweep(), source_ohm=6000.0)
+    # Every available power falls by 10 log10(120), so the gain rises by as much
+    offset = 10 * math.log10(6000.0 / 50.0)
+    assert figures["gain_small_db"] == pytest.approx(20.0 + offset, abs=0.01)
+    assert figures["input_p1db_dbm"] == pytest.approx(-5.0 - offset, abs=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
