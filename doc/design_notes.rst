@@ -89,6 +89,29 @@ at 4 to 13 MHz. The follower now carries 20 uA with W = 40 um, and 1 pF puts
 the loop's crossover above the doublet. Without the capacitor the phase margin
 was 35 to 40 degrees.
 
+A 100 ns supply ramp with RANGE high took vb1 to 2.17 to 2.77 V for about
+300 ns, drew 92 to 251 mA and put up to 2.84 V between M1's gate and source,
+worst at ss_cold_high and 3.6 V. The replica loop was not the main cause. At
+tt and 3.6 V the follower's gate stayed below 0.08 V while vb1 rose to 1.7 V.
+The stage's 2 pF input capacitors couple the driver drains, which sit on VDD
+through their tank, into the M1 gates, and only the 20 uA follower bias took
+that charge away. At the end of the ramp the starved replica also drove the
+follower up, because vg2 still lagged its decoupling. A 1 us ramp reached
+1.09 to 1.23 V at 3.6 V.
+
+A low-threshold PMOS from vb1 to ground, gated by the replica source, now
+clamps vb1 near its working level until the M2 replica conducts. At the
+working level it leaks at most 10 nA. On its own it left M4 with 2.11 V of Vds
+at ff_cold_low, because the stack turned on while vg4 still lagged VDD by
+1.2 V. A 100 ns RC pulse from VDD now also holds the replica drain and vb1
+near ground until 80 to 180 ns after a fast ramp, and a 1 us ramp lifts that
+pulse only to 0.4 V. The start-up bench then gave at most 1.83 V between any
+two stack terminals (ss_hot_high, 3.6 V) and vb1 at most 0.85 V, from
+``signoff sim signoff/daesp.toml startup`` at every corner and at 3.6 V, on
+the schematic stage with estimated wire loads. A 30 ns ramp, faster than the
+operating conditions allow, still takes M4's gate to drain to 2.35 to 2.64 V
+because vg4 lags its 5 pF decoupling.
+
 Benches
 -------
 

@@ -33,8 +33,12 @@ First review
        to a VBS outside the model's fitted range.
      - Serious
      - M2 to M4 each sit in an isolated p-well tied to the source inside a
-       deep n-well tied to the drain. Both well junctions are in the
-       schematic as the PDK's parasitic diodes.
+       deep n-well tied to the drain. The well junctions are not the kit's
+       diodes. The cell ``well_junctions`` beside the stage adds each
+       junction as a fixed capacitance at its DC bias, less what Magic
+       extracts (R15). The kit's p-well diode made every transient eight
+       times slower, and a fixed capacitance carries no junction current,
+       which stays negligible while every junction is reverse-biased.
      - ``power_high`` prints ``well_reverse_min_v``, the lowest reverse bias
        of every well junction at P1dB.
    * - R3

@@ -43,6 +43,20 @@ xcompensation replica_drain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 
 xfollower vdd replica_drain vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ thick oxide for its drain on VDD, wide for gm against the 5 kohm feeds
 xfollower_bias vb1 reference_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ four units, 20 uA
 
+* Clamp vb1 while the replica starves
+* The stage's 2 pF input capacitors couple the driver drains, which ride on VDD, into the M1 gates, and only the 20 uA follower bias sinks that charge.
+* Until vg2 lets the M2 replica conduct, the replica source sits near ground, so this PMOS holds vb1 within about one threshold of it.
+* At the working level its gate sits 0 to 0.36 V above vb1, and it leaks at most 10 nA, at ss_hot_high.
+xvb1_clamp vss replica_source vb1 vb1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ low threshold to clamp near the working level, shortest lvt length, four 5 um units sink 100 uA, n-well on vb1
+
+* Hold the loop off after a fast ramp
+* A 100 ns ramp lifts power_on to 1.6 to 2.3 V, and it stays above 0.5 V until 80 to 180 ns after the ramp. A 1 us ramp lifts it only to 0.4 V.
+* That keeps the follower off and vb1 near ground until the divider's decoupled taps have followed VDD, because a stack that turns on earlier puts VDD less a lagging vg4 across M4.
+xpower_on_capacitor vdd power_on sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF in the kit's largest MIM, 100 ns with the resistor, twice the vg4 filter
+xpower_on_resistor power_on vss vss sky130_fd_pr__res_high_po w=0.35 l=54.3  $ 55 kohm, carries no DC current
+xpower_on_vb1 vb1 power_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ thick oxide for a pulse up to VDD, two 5 um units sink the 200 uA coupled in
+xpower_on_loop replica_drain power_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ thick oxide, one 5 um unit outpulls the 52.5 uA mirror output
+
 * Mirror the driver current by 6
 * The ratio is 6 rather than 7.5 because the diode replica sits at Vds = Vgs while the driver drains sit at VDD, where DIBL at L = 0.5 adds about 25 % of current.
 xdriver_diode driver_diode_middle driver_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ two 2 um units, 2.5 uA/um in the high range

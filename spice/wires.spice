@@ -1,8 +1,9 @@
 * DAESP estimated wire loads
 
-* Estimated routing capacitance of the blocks that are not drawn yet, from
-* metal 3 to 4 runs of about 100 to 300 um at about 0.1 to 0.2 fF/um. A drawn
-* block loses its entries here, because its extraction carries them.
+* Estimated routing capacitance between the blocks, from metal 3 to 4 runs
+* of about 100 to 300 um at about 0.1 to 0.2 fF/um. A block's own extraction
+* holds only the wiring inside it, so every entry stays until the top level
+* is drawn, the drawn power stage's too.
 .subckt wires drvp drvn outp outn vb1 vbd vg2 vg3 vg4 vss
 
 * Driver drains to stack inputs
