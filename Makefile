@@ -4,7 +4,7 @@ BENCHES := power_high power_low sparams quiescent chain bias_step
 CORNER := tt
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: sim test signoff plots layout packages
+.PHONY: sim test signoff plots layout packages extracted crossings
 
 # Install the Python packages
 # pip runs only when an import fails, so that a machine that has them stays offline.
@@ -36,9 +36,19 @@ signoff:
 plots: packages
 	python3 -m daesp.plots build/signoff doc
 
+# Extract the power stage and merge its fingers
+extracted: layout packages
+	signoff extract -D merged= signoff/power_stage.toml power_stage
+	python3 -m daesp.merge_fingers build/extracted/power_stage.spice \
+	  build/extracted/power_stage_merged.spice
+
 # Draw the power stage
 layout:
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \
 	  -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/power_stage.tcl </dev/null
+
+# Run the benches at the crossings outside CI
+crossings: packages
+	python3 scripts/crossings.py --jobs 3 --benches sparams quiescent bias_step startup

@@ -79,9 +79,18 @@ def is_transistor(line):
 def merge(fingers):
     """One instance for a group of parallel fingers, areas summed by net."""
     first = fingers[0]
-    drains = Counter(finger["drain"] for finger in fingers)
-    drain = max(drains, key=lambda net: (drains[net], net == first["drain"]))
-    source = first["source"] if first["drain"] == drain else first["drain"]
+
+    # Orient by the body, else by most fingers
+    # Interdigitated fingers split evenly between the two orientations, so a
+    # body tied to one side is the only sure sign of the source.
+    nets = (first["drain"], first["source"])
+    if first["bulk"] in nets:
+        source = first["bulk"]
+        drain = nets[1] if nets[0] == source else nets[0]
+    else:
+        drains = Counter(finger["drain"] for finger in fingers)
+        drain = max(drains, key=lambda net: (drains[net], net == first["drain"]))
+        source = nets[1] if nets[0] == drain else nets[0]
     totals = dict.fromkeys(("w",) + AREAS, 0.0)
     for finger in fingers:
         parameters = finger["parameters"]

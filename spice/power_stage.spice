@@ -22,9 +22,11 @@
 .subckt power_stage inp inn outp outn vb1 vg2 vg3 vg4 vss
 + node1_p node2_p node3_p node1_n node2_n node3_n
 
-* Couple the inputs
-XCINP inp gate1_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, 65 ohm at 2.44 GHz
-XCINN inn gate1_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, 65 ohm at 2.44 GHz
+* Couple the inputs through two halves, the kit's MIM being at most 30 um
+XCINAP inp gate1_p sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22  $ half of 2 pF, 33 ohm at 2.44 GHz for the pair
+XCINBP inp gate1_p sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22  $ half of 2 pF, 33 ohm at 2.44 GHz for the pair
+XCINAN inn gate1_n sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22  $ half of 2 pF, 33 ohm at 2.44 GHz for the pair
+XCINBN inn gate1_n sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22  $ half of 2 pF, 33 ohm at 2.44 GHz for the pair
 
 * Feed the M1 gates
 XRB1P vb1 gate1_p vss sky130_fd_pr__res_high_po w=0.35 l=4.09  $ 5 kohm, load the bias generator expects

@@ -14,8 +14,10 @@
 .subckt well_junctions node1_p node2_p node3_p outp node1_n node2_n node3_n outn vss
 
 * Well sizes from the layout script
-.param pwell_area=249 pwell_perimeter=78
-.param dnwell_area=420 dnwell_perimeter=94
+* layout/power_stage.tcl prints these for each of M2 to M4, the same for all
+* six. Magic's technology file gives 120 aF/um2 for both junctions.
+.param pwell_area=274.5 pwell_perimeter=83.4
+.param dnwell_area=408.6 dnwell_perimeter=95.4
 .param magic_well_cap=0.12e-15
 
 * Set the DC biases

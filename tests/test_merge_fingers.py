@@ -80,3 +80,13 @@ def test_missing_netlist_fails(tmp_path):
     empty.write_text("C0 a b 1f\n")
     assert main([str(empty), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_body_marks_the_source_in_both_orders():
+    print("taking the net that the body is tied to as the source")
+    tied = FINGERS.replace(" s vss sky130", " s s sky130").replace(" d vss sky130", " d s sky130")
+    flipped = tied.replace("X0 d g s s", "X0 s g d s")
+    for netlist in (tied, flipped):
+        text, _, _ = merge_netlist(netlist)
+        merged = [line for line in text.splitlines() if line.startswith("X0 ")][0]
+        assert merged.split()[1:5] == ["d", "g", "s", "s"]

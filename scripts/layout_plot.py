@@ -1,0 +1,45 @@
+"""Generate doc/power_stage_layout.png from build/layout/power_stage.gds.
+
+Run from the project root with the Python that has the klayout module:
+    $PYTHON_EXE scripts/layout_plot.py
+"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+LAYOUT = "build/layout/power_stage.gds"
+PICTURE = "doc/power_stage_layout.png"
+WIDTH = 1200
+MARGIN_UM = 2.0
+
+
+def main():
+    # Find the layout and the kit's layer colours
+    if not os.path.isfile(LAYOUT):
+        sys.exit(f"error: {LAYOUT} is missing, run make layout first")
+    colours = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.path.isfile(colours):
+        sys.exit(f"error: layer colours {colours} are missing, set PDK_ROOT")
+
+    # Load the whole hierarchy
+    print(f"Reading {LAYOUT}")
+    view = lay.LayoutView()
+    view.load_layout(LAYOUT, 0)
+    view.load_layer_props(colours)
+    view.max_hier()
+
+    # Size the picture to the cell
+    box = view.active_cellview().cell.dbbox().enlarged(MARGIN_UM, MARGIN_UM)
+    height = int(WIDTH * box.height() / box.width())
+    view.zoom_box(box)
+
+    # Write the picture
+    view.save_image(PICTURE, WIDTH, height)
+    print(f"Wrote {PICTURE}, {WIDTH} x {height} pixels, {os.path.getsize(PICTURE) // 1024} kB")
+
+
+if __name__ == "__main__":
+    main()
