@@ -57,16 +57,16 @@ xpower_on_resistor power_on vss vss sky130_fd_pr__res_high_po w=0.35 l=54.3  $ 5
 xpower_on_vb1 vb1 power_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ thick oxide for a pulse up to VDD, two 5 um units sink the 200 uA coupled in
 xpower_on_loop replica_drain power_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ thick oxide, one 5 um unit outpulls the 52.5 uA mirror output
 
-* Mirror the driver current by 6
-* The ratio is 6 rather than 7.5 because the diode replica sits at Vds = Vgs while the driver drains sit at VDD, where DIBL at L = 0.5 adds about 25 % of current.
+* Mirror the driver current by 5
+* The ratio is 5 rather than 7.5 because the diode replica sits at Vds = Vgs while the driver drains sit at VDD, where DIBL at L = 0.5 adds about 20 % of current, and the replica's 2 um fingers carry more per um than the driver's 10 um ones.
 xdriver_diode driver_diode_middle driver_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ two 2 um units, 2.5 uA/um in the high range
 xdriver_diode_cascode driver_mirror_gate driver_cascode_gate driver_diode_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ matches the diode
 xdriver_bias driver_mirror_gate driver_cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm, 0.2 V at 10 uA
-xdriver_out driver_out_middle driver_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=12 ad=3.48 as=3.77 pd=27.52 ps=29.82  $ 12 units, 60 uA out
-xdriver_out_cascode vbd driver_cascode_gate driver_out_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=12 ad=3.48 as=3.77 pd=27.52 ps=29.82  $ 12 units
+xdriver_out driver_out_middle driver_mirror_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.2  $ 10 units, 50 uA out
+xdriver_out_cascode vbd driver_cascode_gate driver_out_middle vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.2  $ 10 units
 
 * Replicate the driver at 1/20
-xreplica_driver vbd vbd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/20 of W=40 L=0.5
+xreplica_driver vbd vbd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 1/20 of W=80 L=0.5, two 2 um fingers
 
 * Decouple vbd
 xvbd_decoupling vbd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF

@@ -3,8 +3,9 @@
 .subckt driver inp inn outp outn vbd vdd vss
 
 * Amplify
-xdevice_p outp gate_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ fixed by the 1/20 replica in the bias generator
-xdevice_n outn gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ fixed by the 1/20 replica in the bias generator
+* At W = 40 um the pair ran at about 0.5 V of overdrive and 4.8 mS, and more current bought little gm. Twice the width at the same current gives 8 mS.
+xdevice_p outp gate_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide for gm at 1.5 mA, current fixed by the 1/20 replica in the bias generator
+xdevice_n outn gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide for gm at 1.5 mA, current fixed by the 1/20 replica in the bias generator
 
 * Couple the inputs
 xcouple_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
@@ -24,8 +25,8 @@ xdecouple_3 vbd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four give 7.3 pF, 9 o
 xdecouple_4 vbd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four give 7.3 pF, 9 ohm at 2.44 GHz for the common mode
 
 * Neutralize Cgd
-xneutral_p outn gate_p sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ 11.5 fF, equal to Cgd because the model has no gate resistance
-xneutral_n outp gate_n sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ 11.5 fF, equal to Cgd because the model has no gate resistance
+xneutral_p outn gate_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 23 fF, equal to Cgd because the model has no gate resistance
+xneutral_n outp gate_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 23 fF, equal to Cgd because the model has no gate resistance
 
 * Set the gain
 * Each shunt returns to vdd rather than across the pair, so that it also damps the common mode that the neutralization feeds back.
