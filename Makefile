@@ -50,5 +50,5 @@ layout:
 	  ../../layout/power_stage.tcl </dev/null
 
 # Run the benches at the crossings outside CI
-crossings: packages
+crossings: extracted packages
 	python3 scripts/crossings.py --jobs 3 --benches sparams quiescent bias_step startup

@@ -30,6 +30,18 @@ sit at VDD, and DIBL at L = 0.5 um adds about 25 % of current between the two.
 The driver drew 1.88 mA a side instead of 1.5 mA. The driver mirror ratio is
 now 6 instead of 7.5.
 
+On the first extraction of the drawn stage the band gain at tt fell from 17.0
+to 13.2 dB and the chain from 16.9 to 13.8 dB. A split of the gain by node
+showed the stage within 0.2 dB of its schematic and the driver 3 dB down. The
+stage's extracted input capacitance had pulled the 9.5 nH tank to 2.24 GHz.
+Retuning the tank alone gave back only half of that, because the smaller
+inductor has a lower parallel resistance at Q = 10, and 1.5 times the driver
+current added only 0.55 dB. The 40 um thick-oxide pair ran at about 0.5 V of
+overdrive with 4.8 mS, about 3 mS per mA. The pair is now 80 um wide at the
+same 1.5 mA a side, which gives 8 mS, with its 1/20 replica, its
+neutralization and a mirror ratio of 5 to match, and the tank is 7.9 nH. The
+band gain is 19.1 dB at tt and 17.7 dB at ss_hot_high on the extraction.
+
 Power stage
 -----------
 
@@ -111,6 +123,33 @@ two stack terminals (ss_hot_high, 3.6 V) and vb1 at most 0.85 V, from
 the schematic stage with estimated wire loads. A 30 ns ramp, faster than the
 operating conditions allow, still takes M4's gate to drain to 2.35 to 2.64 V
 because vg4 lags its 5 pF decoupling.
+
+Layout and extraction
+---------------------
+
+Magic's MIM generator stops at 30 um, so each 2 pF input capacitor of the
+stage is two parallel halves of 22.22 um.
+
+The first merge of the extracted fingers oriented each device by the drain
+that most of its fingers named. Interdigitated fingers split evenly, 32 each
+way, so four of the eight devices came out with drain and source swapped. The
+merge now takes the net that the body is tied to as the source.
+
+``signoff extract`` refuses to run while the merged netlist that the
+configuration names does not exist yet, and that netlist is made from its
+output. The configuration names it through the variable ``merged``, which
+``make extracted`` sets empty for the extraction.
+
+The extracted stage holds about 75 fF of strap coupling between each device's
+source and drain on top of the p-well's 33 fF, and the drain-source
+capacitance of M2 to M4 is about 170 fF with the junction cell. The gate
+capacitors were left as they were. The stress row on the extraction is 1.84 V
+worst (ss_cold_high, 3.6 V), against 1.91 V on the schematic stage, and the
+swing shares stay within 0.23 to 0.27 at tt.
+
+The stage bench's first sweep started 20 dB too low behind its 6 kohm source
+and ended with the stage compressed 0 dB. It now starts at 0 dBm of 50 ohm
+equivalent drive.
 
 Benches
 -------

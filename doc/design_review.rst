@@ -130,10 +130,11 @@ Second review
        schematic stage, with neither estimated nor extracted parasitics.
      - Serious
      - Every ``daesp`` bench must include the power stage netlist extracted in
-       the same run, and fail without it. The estimated loads in
-       ``spice/wires.spice`` are dropped only when that netlist is used.
-     - Not built. The drawn power stage is pending, and the rule is written
-       in its pending row.
+       the same run, and fail without it. The estimated loads between blocks
+       stay (R18).
+     - ``signoff/daesp.toml`` gives ``power_stage`` its layout and its
+       merged extraction, which ``make extracted`` writes in the same CI run.
+       signoff fails every bench when that file is missing.
    * - S2
      - With a plain resistor foot, M1 could peak near 2.09 V at ff, 85 C,
        3.6 V with low MIM, a crossing that no locked corner runs.
@@ -150,3 +151,122 @@ Second review
      - ``bias_step`` steps IREF by 10 % in both ranges at every corner with
        the real power stage as vb1's load, and rows hold its overshoot and
        settling.
+
+Third review
+------------
+
+The landed schematic was simulated outside the sign-off runs, and the layout
+step was read against the extraction rules of the kit's Magic technology.
+The worst figures below are from ``signoff sim signoff/daesp.toml`` over the
+five corners on the extracted power stage, and from ``signoff run
+signoff/power_stage.toml``, both of the revision that drew the stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - A 100 ns supply ramp to 3.6 V with RANGE high took vb1 to 2.17 to
+       2.77 V for about 300 ns, drew up to 251 mA and put 2.84 V across M1's
+       gate and source. The stage's 2 pF input capacitors couple the driver
+       drains, which sit on VDD, into the M1 gates, and the starved replica
+       loop drove the follower up while vg2 lagged.
+     - Serious
+     - A low-threshold PMOS clamps vb1 to the replica source until the M2
+       replica conducts, and a 100 ns RC pulse from VDD holds vb1 and the
+       replica drain low after a fast ramp.
+     - ``startup`` runs 100 ns and 1 us ramps at every corner and at 3.6 V.
+       Rows startup_stress_fast and startup_stress_slow (worst 1.86 V),
+       startup_vb1_fast and startup_vb1_slow (worst 0.86 V),
+       startup_settle_fast and startup_settle_slow.
+   * - R14
+     - LVS refuses the ideal p-well capacitors and the well diodes inside the
+       stage, and eight of the twelve junctions sit on inner nodes that no
+       element outside an extracted cell can reach.
+     - Blocking
+     - node1 to node3 of each side are ports of ``power_stage``, labelled on
+       metal. The junctions are the cell ``well_junctions``, instanced beside
+       the stage by the top level and the stage bench.
+     - LVS in ``signoff run signoff/power_stage.toml`` (32 devices and 15
+       ports match), and every bench on the extracted netlist.
+   * - R15
+     - Magic holds each well junction only as 120 aF/um2 of area
+       capacitance, 33 fF against the kit's 96 fF for a drawn p-well at
+       0.8 V.
+     - Serious
+     - The layout script prints each well's area and perimeter (274.5 um2
+       and 83.4 um for a p-well, 408.6 um2 and 95.4 um for a deep n-well),
+       and ``well_junctions`` adds the kit's junction at the node's DC bias
+       less Magic's area capacitance.
+     - vds_peak on the extraction at every corner (worst 1.84 V), and
+       vds_peak_stage (worst 1.94 V).
+   * - R16
+     - A deep n-well ring tied to its source passes LVS and silently moves
+       about 49 fF from the drain to the source.
+     - Serious
+     - ``daesp/well_ties.py`` reads the extracted netlist and holds each
+       p-well's area capacitance between its source and drain and each deep
+       n-well's between its drain and vss (row well_ties, 1.196 on the
+       drawn stage).
+     - ``tests/test_well_ties.py``, and the planted fault
+       ``tests/faults/m3_ring_on_source.patch``, which ties M3's ring to its
+       source and reads 0.017.
+   * - R17
+     - Magic extracts every finger as a device, 512 MOSFETs in the stage,
+       which would take the sign-off to hours of CPU.
+     - Serious
+     - ``daesp/merge_fingers.py`` merges each device's parallel fingers into
+       one instance with summed areas, oriented by its body, and keeps every
+       extracted capacitor. Both configurations point ``extracted`` at it.
+     - ``tests/test_merge_fingers.py``, signoff's own match and capacitance
+       check of the merged netlist, and the comparison with Magic's own
+       netlist in the design notes.
+   * - R18
+     - Dropping the wire estimates would remove routing between blocks that
+       the stage's extraction does not hold.
+     - Serious
+     - ``spice/wires.spice`` keeps every entry until the top level is drawn.
+     - gain_high on the extraction at every corner (worst 17.7 dB).
+   * - R19
+     - On the extracted stage the band gain fell to 13.2 dB at typical. The
+       stage's extracted input capacitance pulled the 9.5 nH driver tank
+       down to 2.24 GHz, and the 40 um driver pair, at about 0.5 V of
+       overdrive, gave only 4.8 mS, so more current bought almost no gain.
+     - Blocking
+     - The driver pair is 80 um wide at the same 1.5 mA a side (8 mS), its
+       replica and neutralization follow, and the tank is 7.9 nH with
+       Q = 10.
+     - gain_high and function at every corner (worst 17.7 and 18.0 dB).
+   * - R20
+     - The README's commands needed Python packages installed by hand, and
+       ``.ci/run`` assumed every system tool.
+     - Minor
+     - ``make test`` and ``make sim`` install the Python packages that the
+       project imports when an import fails. ``.ci/run`` installs make,
+       patch, rsync and git from Debian's packages where they are missing,
+       and stops with a line that names any EDA tool or kit it cannot find.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R21
+     - The README's CPU time (24 minutes) did not match a clean clone's
+       whole run (44.5 CPU minutes and 7.4 minutes of wall time).
+     - Minor
+     - Every figure in the README and the datasheet names the run that made
+       it, and the CPU times come from that run.
+     - The README's CPU table.
+   * - R22
+     - The corners leave out crossings that the specification's ranges
+       allow, and mismatch was run only on the low-range idle current.
+     - Serious
+     - ``make crossings`` runs each block's shortest bench at the 16
+       crossings and power_high where a power row is nearest its limit.
+       Mismatch rows with 20 samples hold the high-range idle current, the
+       stack current against its replica in both ranges, and k and mu in
+       both ranges.
+     - ``doc/crossings.rst``, and the rows idle_high_mismatch,
+       stack_replica_low_mismatch, stack_replica_high_mismatch and the k and
+       mu mismatch rows.

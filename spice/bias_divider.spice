@@ -3,17 +3,17 @@
 * The chain runs from vdd through three resistors to a diode foot, so
 * the taps sit at the stack's Vgs plus about one and two thirds of
 * VDD - Vgs and track its Vgs over process, temperature and supply.
-* The bottom resistor is 10 % above and the top one 10 % below the
-* middle one, because M1's mean drain voltage falls by about 0.07 V at
-* compression while M3 keeps the least swing at low MIM. That moves
-* about 0.07 V of DC from M3 to M1 at ss, -40 C, 3.0 V.
+* The bottom resistor is about 29 % above and the top one 29 % below the
+* middle one. M1's mean drain voltage falls by about 0.07 V at compression,
+* and at low MIM and 85 C M1 takes a third of the swing while M3 keeps a
+* fifth of it. That moves about 0.16 V of DC from M3 to M1 at 3.0 V.
 
 .subckt bias_divider vdd vg2 vg3 vg4 vss
 
 * Split the chain
-XR3 vdd vg3 vss sky130_fd_pr__res_high_po w=0.35 l=7.10  $ 8.0 kohm, M3's share
+XR3 vdd vg3 vss sky130_fd_pr__res_high_po w=0.35 l=5.40  $ 6.3 kohm, M3's share
 XR2 vg3 vg2 vss sky130_fd_pr__res_high_po w=0.35 l=7.95  $ 8.85 kohm, M2's share, about 0.1 mA at tt
-XR1 vg2 foot vss sky130_fd_pr__res_high_po w=0.35 l=8.80  $ 9.7 kohm, M1's share
+XR1 vg2 foot vss sky130_fd_pr__res_high_po w=0.35 l=10.50  $ 11.4 kohm, M1's share
 
 * Set the foot at the stack's Vgs
 XMF foot foot vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one stack finger at the stack's current density

@@ -30,7 +30,7 @@ xneutral_n outp gate_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 23 fF, equal to 
 
 * Set the gain
 * Each shunt returns to vdd rather than across the pair, so that it also damps the common mode that the neutralization feeds back.
-xshunt_p outp vdd vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.6 kohm, sets the chain gain near 18 dB at tt
-xshunt_n outn vdd vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.6 kohm, sets the chain gain near 18 dB at tt
+xshunt_p outp vdd vss sky130_fd_pr__res_high_po w=1 l=14 $ 5.0 kohm, sets the chain gain near 19.5 dB at tt and keeps 15 dB at ff, 85 C, 3.0 V with low passives
+xshunt_n outn vdd vss sky130_fd_pr__res_high_po w=1 l=14 $ 5.0 kohm, sets the chain gain near 19.5 dB at tt and keeps 15 dB at ff, 85 C, 3.0 V with low passives
 
 .ends driver

@@ -1,0 +1,3 @@
+* driver
+.subckt driver inp inn outp outn vbd vdd vss
+.ends
