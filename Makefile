@@ -1,6 +1,6 @@
 # DAESP
 CONFIG := signoff/daesp.toml
-BENCHES := power_high power_low sparams quiescent chain bias_step
+BENCHES := power_high power_low sparams quiescent chain bias_step startup
 CORNER := tt
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
@@ -14,7 +14,7 @@ packages:
 	  $(PYTHON_PACKAGES)
 
 # Simulate every bench at one corner
-sim: packages
+sim: packages extracted
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -25,7 +25,7 @@ test: packages
 	python3 -m pytest -q tests
 
 # Run sign-off on every configuration
-signoff:
+signoff: extracted
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -85,6 +85,24 @@ The divider's three equal resistors left M1 short of swing at ss_cold_low,
 because M1's mean drain falls about 0.07 V at compression. The bottom resistor
 is now the largest of the three, which moved about 0.07 V of DC from M3 to M1.
 
+The first crossings run outside CI missed three rows at 85 C, 3.0 V with low
+res and cap, which no corner holds: PAE 19.9 % at ss and 19.0 % at ff, and a
+band gain of 14.8 dB at ff. M1 took a third of the swing there and compressed
+first, and the low passives cost about 2 dB of gain, spread over the input
+match, the driver and the stage's DC block. Trimming C3 and C4 by what the
+extraction adds to them moved more swing onto M1, the wrong way. Moving about
+0.16 V of DC from M3 to M1 in the divider brought PAE to 21.2 and 20.6 % and
+left the stress row at 1.84 V, and 5 kohm driver shunts in place of 3.6 kohm
+brought the gain to 15.4 dB without more current. These crossings are now
+project rows.
+
+The second crossings run then missed the start-up stress row at ff, 85 C,
+3.6 V with high res and cap, 2.005 V across M4 about 12 ns after a 100 ns
+ramp. vg4 reached M4's gate through the divider's 8.85 kohm filter into 5 pF
+to vss and lagged VDD by 1.8 V as the power-on hold released the stack. The
+capacitor now returns to vdd, so vg4 follows the ramp, and the row reads
+1.75 V there.
+
 Bias generator
 --------------
 
@@ -146,6 +164,13 @@ capacitance of M2 to M4 is about 170 fF with the junction cell. The gate
 capacitors were left as they were. The stress row on the extraction is 1.84 V
 worst (ss_cold_high, 3.6 V), against 1.91 V on the schematic stage, and the
 swing shares stay within 0.23 to 0.27 at tt.
+
+Magic's own extraction of the stage holds 512 finger devices. At revision
+7bb7424 one power_high sweep at tt took 780 s on it against 47 s on the merged
+netlist, and the merged netlist's figures differed from it by 0.02 dB in P1dB,
+0.11 dB in small-signal gain, 0.08 points in PAE and 9 mV in peak Vds
+(``signoff sim signoff/daesp.toml power_high --corner tt`` on both, the first
+from a copy without the ``extracted`` key).
 
 The stage bench's first sweep started 20 dB too low behind its 6 kohm source
 and ended with the stage compressed 0 dB. It now starts at 0 dBm of 50 ohm

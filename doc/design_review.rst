@@ -157,9 +157,9 @@ Third review
 
 The landed schematic was simulated outside the sign-off runs, and the layout
 step was read against the extraction rules of the kit's Magic technology.
-The worst figures below are from ``signoff sim signoff/daesp.toml`` over the
-five corners on the extracted power stage, and from ``signoff run
-signoff/power_stage.toml``, both of the revision that drew the stage.
+The worst figures below are from the whole ``signoff run
+signoff/daesp.toml`` and ``signoff run signoff/power_stage.toml`` of revision
+f67750f, on the extracted power stage.
 
 .. list-table::
    :header-rows: 1
@@ -178,10 +178,11 @@ signoff/power_stage.toml``, both of the revision that drew the stage.
        loop drove the follower up while vg2 lagged.
      - Serious
      - A low-threshold PMOS clamps vb1 to the replica source until the M2
-       replica conducts, and a 100 ns RC pulse from VDD holds vb1 and the
-       replica drain low after a fast ramp.
+       replica conducts, a 100 ns RC pulse from VDD holds vb1 and the
+       replica drain low after a fast ramp, and vg4's filter capacitor
+       returns to vdd so that M4's gate follows the ramp.
      - ``startup`` runs 100 ns and 1 us ramps at every corner and at 3.6 V.
-       Rows startup_stress_fast and startup_stress_slow (worst 1.86 V),
+       Rows startup_stress_fast and startup_stress_slow (worst 1.91 V),
        startup_vb1_fast and startup_vb1_slow (worst 0.86 V),
        startup_settle_fast and startup_settle_slow.
    * - R14
@@ -204,7 +205,7 @@ signoff/power_stage.toml``, both of the revision that drew the stage.
        and ``well_junctions`` adds the kit's junction at the node's DC bias
        less Magic's area capacitance.
      - vds_peak on the extraction at every corner (worst 1.84 V), and
-       vds_peak_stage (worst 1.94 V).
+       vds_peak_stage (worst 1.97 V).
    * - R16
      - A deep n-well ring tied to its source passes LVS and silently moves
        about 49 fF from the drain to the source.
@@ -231,7 +232,7 @@ signoff/power_stage.toml``, both of the revision that drew the stage.
        the stage's extraction does not hold.
      - Serious
      - ``spice/wires.spice`` keeps every entry until the top level is drawn.
-     - gain_high on the extraction at every corner (worst 17.7 dB).
+     - gain_high on the extraction at every corner (worst 18.1 dB).
    * - R19
      - On the extracted stage the band gain fell to 13.2 dB at typical. The
        stage's extracted input capacitance pulled the 9.5 nH driver tank
@@ -239,9 +240,9 @@ signoff/power_stage.toml``, both of the revision that drew the stage.
        overdrive, gave only 4.8 mS, so more current bought almost no gain.
      - Blocking
      - The driver pair is 80 um wide at the same 1.5 mA a side (8 mS), its
-       replica and neutralization follow, and the tank is 7.9 nH with
-       Q = 10.
-     - gain_high and function at every corner (worst 17.7 and 18.0 dB).
+       replica and neutralization follow, the tank is 7.9 nH with Q = 10,
+       and the driver's shunts are 5 kohm.
+     - gain_high and function at every corner (worst 18.1 and 18.4 dB).
    * - R20
      - The README's commands needed Python packages installed by hand, and
        ``.ci/run`` assumed every system tool.
@@ -270,3 +271,14 @@ signoff/power_stage.toml``, both of the revision that drew the stage.
      - ``doc/crossings.rst``, and the rows idle_high_mismatch,
        stack_replica_low_mismatch, stack_replica_high_mismatch and the k and
        mu mismatch rows.
+   * - R23
+     - At 85 C and 3.0 V with low res and cap, a crossing that no corner
+       holds, PAE fell to 19.0 and 19.9 % and the band gain to 14.8 dB, and
+       at ff, 85 C, 3.6 V with high res and cap a 100 ns ramp put 2.005 V
+       across M4.
+     - Serious
+     - About 0.16 V of DC moves from M3 to M1 in the divider, the driver's
+       shunts are 5 kohm, and vg4's filter capacitor returns to vdd.
+     - ``make crossings`` (``doc/crossings.rst``), and the project rows
+       pae_hot_low_passives_ss, pae_hot_low_passives_ff,
+       p1db_hot_low_passives_ff and gain_hot_low_passives_ff in CI.

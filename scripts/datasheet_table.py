@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """DAESP datasheet results table"""
 
+import argparse
 import csv
 import sys
 from collections import OrderedDict
@@ -37,10 +38,15 @@ def cell(values, corner):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: datasheet_table.py VALUES_CSV OUTPUT_RST", file=sys.stderr)
-        return 2
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    parser = argparse.ArgumentParser(description="Datasheet table from a signoff run")
+    parser.add_argument("values", help="spec/values.csv of a whole signoff run")
+    parser.add_argument("output", help="the reStructuredText table to write")
+    parser.add_argument("--corners", nargs="+", default=CORNERS,
+                        help="the corners of the configuration, in order")
+    parser.add_argument("--netlist",
+                        help="what was simulated, in place of signoff's netlist label")
+    arguments = parser.parse_args()
+    source, target = Path(arguments.values), Path(arguments.output)
     rows = read_values(source)
 
     # Write the table
@@ -54,12 +60,12 @@ def main():
         "   * - Row",
         "     - Unit",
         "     - Netlist",
-    ] + [f"     - {corner}" for corner in CORNERS]
+    ] + [f"     - {corner}" for corner in arguments.corners]
     for name, values in rows.items():
         unit = next(iter(values.values()))[1]
-        netlist = sorted({entry[2] for entry in values.values()})
-        lines += [f"   * - {name}", f"     - {unit}", f"     - {', '.join(netlist)}"]
-        lines += [f"     - {cell(values, corner)}" for corner in CORNERS]
+        netlist = arguments.netlist or ", ".join(sorted({entry[2] for entry in values.values()}))
+        lines += [f"   * - {name}", f"     - {unit}", f"     - {netlist}"]
+        lines += [f"     - {cell(values, corner)}" for corner in arguments.corners]
     target.write_text("\n".join(lines) + "\n")
     print(f"datasheet_table: wrote {len(rows)} rows to {target}")
     return 0

@@ -24,6 +24,10 @@ XR4 vdd vg4 vss sky130_fd_pr__res_high_po w=0.35 l=7.95  $ carries no DC current
 * Decouple the gate biases
 XC2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 30 ns with the tap resistance
 XC3 vg3 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 30 ns with the tap resistance
-XC4 vg4 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 45 ns with its feed
+* Return vg4's capacitor to vdd
+* A capacitor to vss let vg4 lag a 100 ns supply ramp by 1.8 V, which put
+* 2.0 V across M4 as the stack turned on. Returned to vdd it keeps vg4 on VDD
+* through the ramp and still grounds it at RF through the supply.
+XC4 vdd vg4 sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 13 ohm at 2.44 GHz
 
 .ends bias_divider

@@ -15,32 +15,46 @@ range.
  IREF, RANGE ---------------------> bias_generator ---+
 ```
 
-A neutralized thick-oxide common-source pair drives a four-stack of nfet_01v8
-devices on each side. The upper three devices of each stack sit in isolated
-p-wells inside their own deep n-wells, and their gates return to ground
-through split MIM capacitors sized by the stacked-transistor load equation, so
-that the four devices share the drain swing. The divider that biases the
-stack gates returns to a diode-connected foot, so its taps follow the stack's
-Vgs over process, supply and temperature. A cascode-mirror bias generator
-holds a 1/64 replica of the bottom device at its real drain voltage through a
-compensated loop.
+A neutralized 80 um thick-oxide common-source pair drives a four-stack of
+nfet_01v8 devices on each side. The upper three devices of each stack sit in
+isolated p-wells inside their own deep n-wells, and their gates return to
+ground through split MIM capacitors sized by the stacked-transistor load
+equation, so that the four devices share the drain swing. The divider that
+biases the stack gates returns to a diode-connected foot, so its taps follow
+the stack's Vgs over process, supply and temperature. A cascode-mirror bias
+generator holds a 1/64 replica of the bottom device at its real drain voltage
+through a compensated loop, and a clamp with a power-on hold keeps vb1 near
+its working level through a fast supply ramp.
+
+The power stage is drawn by `layout/power_stage.tcl` from the kit's device
+generators, and every bench simulates its extraction together with the
+schematics of the driver, the divider and the bias generator.
+
+![power stage layout](doc/power_stage_layout.png)
 
 ## Using it
 
-You need ngspice, Python 3 with numpy, scipy, scikit-rf, matplotlib and
-pytest, and the project's sign-off command `signoff`. Only a last line of
-`SIGNOFF PASS` from `signoff run` means that a configuration is signed off.
-`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need ngspice, Magic, netgen, KLayout, the SKY130 PDK under `PDK_ROOT`,
+Python 3, and the project's sign-off command `signoff`. `make sim` and
+`make test` install the Python packages that the project imports (numpy,
+scipy, scikit-rf, matplotlib and pytest) when they are missing. Only a last
+line of `SIGNOFF PASS` from `signoff run` means that a configuration is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | simulates every bench of the amplifier at typical and prints its figures |
+| `make sim` | draws and extracts the power stage, then simulates every bench of the amplifier at typical and prints its figures |
 | `make test` | runs the tests of the measurement code |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the power stage into `build/layout/power_stage.gds` and prints its well sizes |
+| `make extracted` | extracts the stage and merges each device's fingers into `build/extracted/power_stage_merged.spice` |
+| `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the last `make sim` |
 
-CI runs `.ci/run`, which installs the Python packages, runs `make test`, runs
-`signoff run` on every configuration and prints the pending list.
+CI runs `.ci/run`. It installs the system tools that it can, runs
+`make test`, draws and extracts the stage, runs `signoff run` on every
+configuration and prints the pending list.
 
 ## Ports
 
@@ -48,66 +62,97 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test`, runs
 |---|---|---|
 | rfin_p, rfin_n | input | driver gates, AC-coupled inside the driver, about 100 ohm each |
 | rfout_p, rfout_n | output | top drains of the two stacks, returned to VDD by the output network |
-| vdd | supply | 3.0 to 3.6 V |
+| vdd | supply | 3.0 to 3.6 V, ramped in 100 ns or more |
 | vss | ground | substrate and the sources of the bottom devices |
 | iref | input | 20 uA reference current, sunk |
 | range | input | high (at least 1.2 V) selects the high range, low or open the low range |
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, made by
-a whole `signoff run signoff/daesp.toml` of this revision. The power stage is
-not drawn yet, so nothing here is extracted. The worst corner is over tt,
-ss_cold_low, ss_cold_high, ss_hot_high and ff_cold_low, and the stress rows run
-at 3.6 V at every corner. `doc/datasheet.rst` gives every corner.
+Every figure below comes from the whole `signoff run signoff/daesp.toml` of
+revision f67750f, on the extracted power stage with the schematics of the
+other blocks and the estimated wire loads between them. signoff's row
+verdicts say "on the schematic" for this configuration, although the run's
+netlists folder holds the extracted stage, and `signoff/pending` records
+that. The worst corner is over tt, ss_cold_low,
+ss_cold_high, ss_hot_high and ff_cold_low, and the stress rows run at 3.6 V at
+every corner. `doc/datasheet.rst` gives every corner.
 
 | figure | limit | typical | worst corner | bench |
 |---|---|---|---|---|
-| high-range output P1dB | at least 12 dBm | 15.8 dBm | 13.6 dBm (ss_cold_low) | power_high |
-| low-range output P1dB | at least 3 dBm | 16.4 dBm | 14.5 dBm (ss_hot_high) | power_low |
-| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 16.8 dB | 16.0 dB (ss_hot_high) | sparams |
-| high-range PAE at P1dB | at least 20 % | 26.2 % | 21.9 % (ss_hot_high) | power_high |
-| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.68 V | 1.91 V (ss_cold_high) | power_high |
-| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.63 V | power_high |
-| lowest k, 0.1 to 10 GHz, high range | above 1 | 6380 | 1083 (ss_cold_high) | sparams |
-| lowest k, 0.1 to 10 GHz, low range | above 1 | 9180 | 1499 (ss_cold_high) | sparams |
-| low-range quiescent current, 20 mismatch samples | at most 9 mA | 5.75 to 7.81 mA | typical only | quiescent |
-| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 16.9 dB | 16.1 dB (ss_hot_high) | chain |
-| common-mode mu, high range | above 1 | 1.149 | 1.108 (ss_hot_high) | sparams |
-| common-mode mu, low range | above 1 | 1.148 | 1.109 (ss_hot_high) | sparams |
-| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 5.0 % | 5.4 % (ss_hot_high) | bias_step |
+| high-range output P1dB | at least 12 dBm | 16.4 dBm | 14.5 dBm (ss_hot_high) | power_high |
+| low-range output P1dB | at least 3 dBm | 17.0 dBm | 15.2 dBm (ss_hot_high) | power_low |
+| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 19.5 dB | 18.1 dB (ss_hot_high) | sparams |
+| high-range PAE at P1dB | at least 20 % | 28.0 % | 24.4 % (ss_hot_high) | power_high |
+| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.79 V | 1.84 V (ss_cold_high) | power_high |
+| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.86 V | power_high |
+| lowest k, 0.1 to 10 GHz, high range | above 1 | 1794 | 311 (ff_cold_low) | sparams |
+| lowest k, 0.1 to 10 GHz, low range | above 1 | 2728 | 471 (ss_cold_high) | sparams |
+| low-range quiescent current, 20 mismatch samples | at most 9 mA | 5.77 to 7.46 mA | typical only | quiescent |
+| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 19.7 dB | 18.4 dB (ss_hot_high) | chain |
+| common-mode mu, high range | above 1 | 1.118 | 1.073 (ss_hot_high) | sparams |
+| common-mode mu, low range | above 1 | 1.117 | 1.076 (ss_cold_high) | sparams |
+| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.75 V | 1.91 V (ss_hot_high) | startup |
+| vb1 peak, 1 us supply ramp at 3.6 V | at most 0.95 V | 0.77 V | 0.86 V (ss_cold_high) | startup |
+| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 5.1 % | 5.5 % (ss_hot_high) | bias_step |
+| stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.82 to 1.20 | typical only | quiescent |
+
+The drawn stage has its own configuration, `signoff/power_stage.toml`, whose
+whole run of the same revision ended in `SIGNOFF PASS`. Its DRC is clean in
+Magic's rules and the KLayout deck, its 32 devices and 15 ports match the
+schematic, and both of its planted faults are caught.
+
+| figure | limit | tt | ss_cold_high | ff_cold_low | bench |
+|---|---|---|---|---|---|
+| peak Vds of the stage alone at its own P1dB, 3.6 V | at most 2.0 V | 1.88 V | 1.97 V | 1.82 V | stage |
+| well capacitance over Magic's area value, lowest well | at least 1 | 1.196 | 1.196 | 1.196 | wells |
 
 The model rows (model P1dB, its agreement with the transistors, and the
-stretch row on IMD3) are not built yet and stand in `signoff/pending`, as do
-the drawn power stage and its planted fault. The stress design target of
-1.85 V is not met at ss_cold_high with 3.6 V, although the 2.0 V limit is.
+stretch row on IMD3) and the model's planted fault are not built yet and
+stand in `signoff/pending`. The stress design target of 1.85 V is met in the
+chain at the five corners (1.84 V) but not at ff, 85 C, 3.6 V (1.86 V), nor by
+the stage alone at ss_cold_high (1.97 V), where the 2.0 V limit holds by
+27 mV. `doc/crossings.rst` records the crossings outside CI.
 
 ## CPU time
 
-Each bench's CPU time at tt, user and system together, from `make sim` of this
-revision, with every ngspice run on one thread. power_high runs three sweeps at
-tt (the corner supply, 3.6 V, and 3.6 V at 85 C), and quiescent runs 20
-mismatch samples. The whole `signoff run signoff/daesp.toml` of this revision,
-every corner and the planted fault, took 24 CPU minutes and 3.8 minutes of
-wall time on 8 cores.
+Each bench's CPU time at tt, user and system together, from `signoff sim
+signoff/daesp.toml BENCH --corner tt -j 1` of revision f67750f, with every
+ngspice run on one thread. power_high runs three sweeps at tt (the corner
+supply, 3.6 V, and 3.6 V at 85 C), quiescent runs 20 mismatch samples,
+sparams runs once and then 20 samples, and startup runs at the corner supply
+and at 3.6 V. The whole
+`signoff run signoff/daesp.toml` of that revision, every corner and the
+planted fault, took 21.1 CPU minutes and 3.4 minutes of wall time
+on 8 cores, and `signoff run signoff/power_stage.toml` took 2.2 CPU
+minutes and 0.8 minutes.
 
 | bench | CPU time at tt |
 |---|---|
-| power_high | 176 s |
-| power_low | 51 s |
-| sparams | 3 s |
-| quiescent | 34 s |
-| chain | 55 s |
-| bias_step | 9 s |
+| power_high | 152 s |
+| power_low | 47 s |
+| sparams | 34 s |
+| quiescent | 28 s |
+| chain | 40 s |
+| bias_step | 10 s |
+| startup | 8 s |
+| stage (`signoff/power_stage.toml`, tt at 3.6 V) | 34 s |
+
+The stage extracted by Magic holds 512 finger devices. Simulated as it is at
+revision 7bb7424, one power_high sweep at tt took 780 s against 47 s for the
+merged netlist, and its figures differed from the merged netlist's by 0.02 dB in P1dB, 0.11 dB in
+gain, 0.08 points in PAE and 9 mV in peak Vds.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| `spice/` | one subcircuit a block, the top level, the off-core networks and the wire estimates |
+| `spice/` | one subcircuit a block, the top level, the well junctions, the off-core networks and the wire estimates |
+| `layout/` | the Magic script that draws the power stage |
 | `benches/` | ngspice decks, one a bench |
-| `daesp/` | the waveform and S-parameter measurements that the benches' post scripts use |
-| `scripts/` | the gate capacitor calculation |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `daesp/` | the waveform and S-parameter measurements, the finger merge and the well tie check |
+| `scripts/` | the gate capacitor calculation, the crossings run, the datasheet table and the layout plot |
+| `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings outside CI |
 | `tests/` | tests of the measurements, their cases and the planted faults |
-| `doc/` | the design review, the design notes, the datasheet and the plots |
+| `doc/` | the design review, the design notes, the datasheet, the crossings record and the plots |
