@@ -5,7 +5,7 @@ DAESP is a 2.44 GHz two-range differential power amplifier on SKY130. You
 drive it from a 50 ohm source through the off-core input balun, and it
 delivers its power into 50 ohm through the off-core output match and balun,
 which also feeds VDD to the stack drains. Every figure on this page is from
-the whole sign-off runs of revision f67750f, on the extracted power stage with
+the whole sign-off runs of revision df6e92a, on the extracted power stage with
 the schematics of the driver, the divider and the bias generator and the
 estimated wire loads between the blocks. The model's figures are not built
 yet.
@@ -91,6 +91,14 @@ by 118 um (27261 um2).
 
 .. image:: power_stage_layout.png
 
+The source and drain sheets of each device are metal 3, 31.2 um wide, about
+1.3 mA per um at the 40 mA peak against the kit maintainers' estimate of
+1.5 mA per um. Each finger's own strap is only 0.26 um of metal 1 and metal 2,
+5 um long, for about 1.25 mA peak, above their estimate of 0.65 mA per um,
+because the 0.48 um finger pitch leaves no room. No electromigration check was
+run. The extraction is capacitance only, so the resistance of the 0.23 um
+metal 1 gate buses is not in any figure.
+
 The well junctions that Magic holds only as area capacitance are added by the
 cell ``well_junctions`` beside the stage, from the well sizes that the script
 prints. You can use the stage's inner nodes node1_p to node3_n for that cell
@@ -100,12 +108,13 @@ Results at every corner
 -----------------------
 
 The table below comes from the whole ``signoff run signoff/daesp.toml`` of
-this revision. Each cell gives the value at that corner, then its extra runs
-(at 3.6 V, and at 85 C and 3.6 V for the fast-corner stress row) after a slash.
-The low-range quiescent current is given over its 20 mismatch samples at
-typical. The corners are tt (3.3 V, 27 C), ss_cold_low and ss_cold_high
-(3.0 V, -40 C, low and high resistors and capacitors), ss_hot_high (3.0 V,
-85 C) and ff_cold_low (3.6 V, -40 C).
+revision df6e92a. Each cell gives the value at that corner, then its extra runs
+after a slash: at 3.6 V for the stress rows, at 85 C and 3.6 V for the
+fast-corner stress row, and at 85 C (and 3.0 V at ff) for the rows kept from
+the crossings. Each mismatch row is given over its 20 samples at typical. The
+corners are tt (3.3 V, 27 C), ss_cold_low and ss_cold_high (3.0 V, -40 C, low
+and high resistors and capacitors), ss_hot_high (3.0 V, 85 C) and ff_cold_low
+(3.6 V, -40 C).
 
 .. include:: datasheet_table.rst
 

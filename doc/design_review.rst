@@ -159,7 +159,7 @@ The landed schematic was simulated outside the sign-off runs, and the layout
 step was read against the extraction rules of the kit's Magic technology.
 The worst figures below are from the whole ``signoff run
 signoff/daesp.toml`` and ``signoff run signoff/power_stage.toml`` of revision
-f67750f, on the extracted power stage.
+df6e92a, on the extracted power stage.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ f67750f, on the extracted power stage.
        replica drain low after a fast ramp, and vg4's filter capacitor
        returns to vdd so that M4's gate follows the ramp.
      - ``startup`` runs 100 ns and 1 us ramps at every corner and at 3.6 V.
-       Rows startup_stress_fast and startup_stress_slow (worst 1.91 V),
+       Rows startup_stress_fast and startup_stress_slow (worst 1.70 V),
        startup_vb1_fast and startup_vb1_slow (worst 0.86 V),
        startup_settle_fast and startup_settle_slow.
    * - R14

@@ -70,7 +70,7 @@ configuration and prints the pending list.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/daesp.toml` of
-revision f67750f, on the extracted power stage with the schematics of the
+revision df6e92a, on the extracted power stage with the schematics of the
 other blocks and the estimated wire loads between them. signoff's row
 verdicts say "on the schematic" for this configuration, although the run's
 netlists folder holds the extracted stage, and `signoff/pending` records
@@ -92,10 +92,12 @@ every corner. `doc/datasheet.rst` gives every corner.
 | chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 19.7 dB | 18.4 dB (ss_hot_high) | chain |
 | common-mode mu, high range | above 1 | 1.118 | 1.073 (ss_hot_high) | sparams |
 | common-mode mu, low range | above 1 | 1.117 | 1.076 (ss_cold_high) | sparams |
-| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.75 V | 1.91 V (ss_hot_high) | startup |
+| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.56 V | 1.70 V (ss_hot_high) | startup |
 | vb1 peak, 1 us supply ramp at 3.6 V | at most 0.95 V | 0.77 V | 0.86 V (ss_cold_high) | startup |
 | vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 5.1 % | 5.5 % (ss_hot_high) | bias_step |
 | stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.82 to 1.20 | typical only | quiescent |
+| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 20.7 % (ff), 21.3 % (ss) | power_high |
+| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 15.4 dB | sparams |
 
 The drawn stage has its own configuration, `signoff/power_stage.toml`, whose
 whole run of the same revision ended in `SIGNOFF PASS`. Its DRC is clean in
@@ -112,7 +114,9 @@ stretch row on IMD3) and the model's planted fault are not built yet and
 stand in `signoff/pending`. The stress design target of 1.85 V is met in the
 chain at the five corners (1.84 V) but not at ff, 85 C, 3.6 V (1.86 V), nor by
 the stage alone at ss_cold_high (1.97 V), where the 2.0 V limit holds by
-27 mV. `doc/crossings.rst` records the crossings outside CI.
+27 mV. Each finger strap of the stage carries more current per um than the
+kit maintainers' estimate, and no electromigration check was run
+(`doc/datasheet.rst`). `doc/crossings.rst` records the crossings outside CI.
 
 ## CPU time
 
@@ -122,10 +126,10 @@ ngspice run on one thread. power_high runs three sweeps at tt (the corner
 supply, 3.6 V, and 3.6 V at 85 C), quiescent runs 20 mismatch samples,
 sparams runs once and then 20 samples, and startup runs at the corner supply
 and at 3.6 V. The whole
-`signoff run signoff/daesp.toml` of that revision, every corner and the
-planted fault, took 21.1 CPU minutes and 3.4 minutes of wall time
-on 8 cores, and `signoff run signoff/power_stage.toml` took 2.2 CPU
-minutes and 0.8 minutes.
+`signoff run signoff/daesp.toml` of revision df6e92a, every corner and the
+planted fault, took 23.3 CPU minutes and 3.9 minutes of wall time on 8 cores,
+and `signoff run signoff/power_stage.toml` took 2.0 CPU minutes and
+0.7 minutes.
 
 | bench | CPU time at tt |
 |---|---|
