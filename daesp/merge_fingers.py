@@ -115,7 +115,7 @@ def merge_netlist(text):
     lines = logical_lines(text)
     groups = {}
     order = []
-    for index, line in enumerate(lines):
+    for line in lines:
         if not is_transistor(line):
             order.append(line)
             continue

@@ -31,13 +31,18 @@ def level_windows(stop_time):
     return starts
 
 
+def stack_nodes(side):
+    """Saved vectors of one side's stack from vss up, None standing for vss."""
+    return [None] + [f"v(xdut.node{index}_{side})" for index in (1, 2, 3)] + [f"v(rfout_{side})"]
+
+
 def device_voltages(data):
     """Drain-source voltage of every stack device, keyed m1p to m4n."""
     voltages = {}
     for side in SIDES:
         drain = column(data, f"v(rfout_{side})")
-        inner = [column(data, f"v(xdut.node{index}_{side})") for index in (1, 2, 3)]
-        nodes = [np.zeros_like(drain)] + inner + [drain]
+        nodes = [np.zeros_like(drain) if name is None else column(data, name)
+                 for name in stack_nodes(side)]
         for index, device in enumerate(DEVICES):
             voltages[device + side] = nodes[index + 1] - nodes[index]
     return voltages

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from daesp import report
+from daesp.power_post import stack_nodes
 from daesp.waveform import MeasurementError, column, read_wrdata
 
 # Ramps of the bench: figure suffix, data file, ramp time
@@ -26,12 +27,10 @@ PAIRS = (("gate-source", "gate", "source"), ("gate-drain", "gate", "drain"),
 
 def stack_devices(side):
     """Name and drain, gate and source vectors of M1 to M4 on one side, None for vss."""
-    drains = [f"v(xdut.node1_{side})", f"v(xdut.node2_{side})",
-              f"v(xdut.node3_{side})", f"v(rfout_{side})"]
-    sources = [None] + drains[:3]
+    nodes = stack_nodes(side)
     return [(f"M{index + 1}{side}",
-             {"drain": drains[index], "gate": f"v(xdut.xstage.gate{index + 1}_{side})",
-              "source": sources[index]})
+             {"drain": nodes[index + 1], "gate": f"v(xdut.xstage.gate{index + 1}_{side})",
+              "source": nodes[index]})
             for index in range(4)]
 
 

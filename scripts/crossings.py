@@ -314,10 +314,14 @@ def write_page(page, runs, corners, command, head, changed, jobs):
     text += table(["bench", "judges", "crossings"],
                   [[bench, BLOCKS.get(bench, bench), str(sum(run.bench == bench for run in runs))]
                    for bench in benches])
+    # Name the extra conditions of each bench
+    for bench in benches:
+        extra = list(dict.fromkeys(where.split(" ", 1)[1] for run in runs if run.bench == bench
+                                   for where in run.figures if " " in where))
+        if extra:
+            text += [f"{bench} also runs at each crossing under the conditions that its rows "
+                     f"carry ({'; '.join(extra)}), {len(extra) + 1} runs a crossing.", ""]
     text += [
-        "power_high runs three sweeps at each crossing, at the crossing's supply, at",
-        "3.6 V, and at 3.6 V and 85 C, because its stress rows carry those conditions.",
-        "",
         "The run",
         "-------",
         "",

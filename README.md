@@ -121,11 +121,13 @@ kit maintainers' estimate, and no electromigration check was run
 ## CPU time
 
 Each bench's CPU time at tt, user and system together, from `signoff sim
-signoff/daesp.toml BENCH --corner tt -j 1` of revision f67750f, with every
-ngspice run on one thread. power_high runs three sweeps at tt (the corner
-supply, 3.6 V, and 3.6 V at 85 C), quiescent runs 20 mismatch samples,
-sparams runs once and then 20 samples, and startup runs at the corner supply
-and at 3.6 V. The whole
+signoff/daesp.toml BENCH --corner tt -j 1`, with every ngspice run on one
+thread. power_high was timed at revision df6e92a, where it runs five sweeps at
+tt (the corner supply, 3.6 V, 85 C, 85 C at 3.0 V and 85 C at 3.6 V), because
+`--corner` runs the conditions of every row. The other benches were timed at
+revision f67750f, before sparams gained its one extra run at 85 C and 3.0 V.
+quiescent runs 20 mismatch samples, sparams runs once and then 20 samples,
+and startup runs at the corner supply and at 3.6 V. The whole
 `signoff run signoff/daesp.toml` of revision df6e92a, every corner and the
 planted fault, took 23.3 CPU minutes and 3.9 minutes of wall time on 8 cores,
 and `signoff run signoff/power_stage.toml` took 2.0 CPU minutes and
@@ -133,7 +135,7 @@ and `signoff run signoff/power_stage.toml` took 2.0 CPU minutes and
 
 | bench | CPU time at tt |
 |---|---|
-| power_high | 152 s |
+| power_high | 241 s |
 | power_low | 47 s |
 | sparams | 34 s |
 | quiescent | 28 s |
