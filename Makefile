@@ -1,10 +1,10 @@
 # DAESP
 CONFIG := signoff/daesp.toml
-BENCHES := power_high power_low sparams quiescent chain bias_step startup
+BENCHES := power_high power_low sparams quiescent chain bias_step startup model
 CORNER := tt
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: sim test signoff plots layout packages extracted crossings
+.PHONY: sim test signoff plots layout packages extracted crossings frequency model-sweeps
 
 # Install the Python packages
 # pip runs only when an import fails, so that a machine that has them stays offline.
@@ -32,9 +32,9 @@ signoff: extracted
 	  signoff run $$config || exit 1; \
 	done
 
-# Draw the main curves from the last typical runs
+# Draw the main curves from the last whole run at typical
 plots: packages
-	python3 -m daesp.plots build/signoff doc
+	python3 -m daesp.plots build/signoff/daesp/spec doc
 
 # Extract the power stage and merge its fingers
 extracted: layout packages
@@ -52,3 +52,12 @@ layout:
 # Run the benches at the crossings outside CI
 crossings: extracted packages
 	python3 scripts/crossings.py --jobs 3 --benches sparams quiescent bias_step startup
+
+# Run the high-range power sweep against frequency outside CI
+# FREQUENCY_OUT=DIR puts the run folders elsewhere than build/signoff/frequency.
+frequency: extracted packages
+	python3 scripts/frequency_sweep.py --jobs 3 --out $(or $(FREQUENCY_OUT),build/signoff/frequency)
+
+# Sweep the model in two tones and in back-off outside CI
+model-sweeps: extracted packages
+	python3 scripts/model_sweeps.py

@@ -10,35 +10,38 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from daesp import power_post
-from daesp.stability import read_sparameters, rollett_k
-from daesp.sweep import available_power, dbm, load_power
-from daesp.waveform import column, extremes, phasor, read_wrdata
+from daesp.stability import edwards_sinsky_mu, read_sparameters, rollett_k
+from daesp.sweep import available_power, dbm, load_power, power_added_efficiency
+from daesp.waveform import column, extremes, mean, phasor, read_wrdata
 
 
 def sweep_curve(folder):
-    """Input power, output power and supply current of every level."""
+    """Input power, output power and PAE of every level."""
     data = read_wrdata(folder / "sweep.txt")
     time = column(data, "time")
+    supply_current = -column(data, "i(vdd)")
     rows = []
     for start in power_post.level_windows(time[-1]):
         amplitude = extremes(time, column(data, "v(envelope)"), power_post.FREQUENCY, start, 10)[1]
         output = phasor(time, column(data, "v(rfout)"), power_post.FREQUENCY, start, 10)
-        rows.append((dbm(available_power(amplitude, 50.0)), dbm(load_power(output, 50.0))))
+        input_w, output_w = available_power(amplitude, 50.0), load_power(output, 50.0)
+        supply_w = (mean(time, column(data, "v(vdd)"), power_post.FREQUENCY, start, 10)
+                    * mean(time, supply_current, power_post.FREQUENCY, start, 10))
+        rows.append((dbm(input_w), dbm(output_w), power_added_efficiency(output_w, input_w, supply_w)))
     return np.array(rows)
 
 
 def plot_power(runs, target):
-    """Output power and gain against available input power."""
-    figure, (power_axis, gain_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
+    """Gain and PAE against output power."""
+    figure, (gain_axis, efficiency_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for label, folder in runs:
         rows = sweep_curve(folder)
-        power_axis.plot(rows[:, 0], rows[:, 1], label=label)
-        gain_axis.plot(rows[:, 0], rows[:, 1] - rows[:, 0], label=label)
-    power_axis.set_xlabel("available input power (dBm)")
-    power_axis.set_ylabel("output power (dBm)")
-    gain_axis.set_xlabel("available input power (dBm)")
+        gain_axis.plot(rows[:, 1], rows[:, 1] - rows[:, 0], label=label)
+        efficiency_axis.plot(rows[:, 1], rows[:, 2], label=label)
     gain_axis.set_ylabel("transducer gain (dB)")
-    for axis in (power_axis, gain_axis):
+    efficiency_axis.set_ylabel("PAE (%)")
+    for axis in (gain_axis, efficiency_axis):
+        axis.set_xlabel("output power (dBm)")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
     figure.tight_layout()
@@ -47,17 +50,19 @@ def plot_power(runs, target):
 
 
 def plot_sparameters(folder, target):
-    """Gain and k from 0.1 to 10 GHz in both ranges."""
+    """Gain, k and mu from 0.1 to 10 GHz in both ranges."""
     figure, (gain_axis, k_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for range_name in ("high", "low"):
         network = read_sparameters(folder / f"wide_{range_name}.txt", [1, 2])
         gain_axis.semilogx(network.f / 1e9, 20 * np.log10(np.abs(network.s[:, 1, 0])),
                            label=f"{range_name} range")
         with np.errstate(divide="ignore"):
-            k_axis.loglog(network.f / 1e9, rollett_k(network), label=f"{range_name} range")
+            line = k_axis.loglog(network.f / 1e9, rollett_k(network), label=f"k, {range_name} range")[0]
+        k_axis.semilogx(network.f / 1e9, edwards_sinsky_mu(network), "--", color=line.get_color(),
+                        label=f"mu, {range_name} range")
     k_axis.axhline(1.0, color="black", linewidth=0.8)
     gain_axis.set_ylabel("|S21| (dB)")
-    k_axis.set_ylabel("Rollett k")
+    k_axis.set_ylabel("Rollett k and Edwards-Sinsky mu")
     for axis in (gain_axis, k_axis):
         axis.set_xlabel("frequency (GHz)")
         axis.grid(True, alpha=0.3)
@@ -69,13 +74,12 @@ def plot_sparameters(folder, target):
 
 def main():
     if len(sys.argv) != 3:
-        print("usage: python3 -m daesp.plots BUILD_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+        print("usage: python3 -m daesp.plots SPEC_FOLDER OUTPUT_FOLDER", file=sys.stderr)
         return 2
-    build, output = Path(sys.argv[1]), Path(sys.argv[2])
-    plot_power([("high range", build / "daesp.sim.power_high/spec/power_high/tt"),
-                ("low range", build / "daesp.sim.power_low/spec/power_low/tt")],
+    spec, output = Path(sys.argv[1]), Path(sys.argv[2])
+    plot_power([("high range", spec / "power_high/tt"), ("low range", spec / "power_low/tt")],
                output / "power_tt.png")
-    plot_sparameters(build / "daesp.sim.sparams/spec/sparams/tt", output / "sparams_tt.png")
+    plot_sparameters(spec / "sparams/tt", output / "sparams_tt.png")
     return 0
 
 

@@ -20,9 +20,9 @@ SIDES = ("p", "n")
 DEVICES = ("m1", "m2", "m3", "m4")
 
 
-def level_windows(stop_time):
+def level_windows(stop_time, frequency=FREQUENCY):
     """Start of the measured window of every whole level in the data."""
-    period = 1.0 / FREQUENCY
+    period = 1.0 / frequency
     starts = [(FIRST_CYCLES - MEASURE_CYCLES) * period]
     level_end = FIRST_CYCLES + LEVEL_CYCLES
     while level_end * period <= stop_time * (1 + 1e-9):
@@ -48,8 +48,8 @@ def device_voltages(data):
     return voltages
 
 
-def measure(data, source_ohm=SOURCE_OHM):
-    """Figures of one power sweep, from a source of the given resistance."""
+def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
+    """Figures of one power sweep at the given carrier, from a source of the given resistance."""
     time = column(data, "time")
     envelope = column(data, "v(envelope)")
     output = column(data, "v(rfout)")
@@ -59,14 +59,14 @@ def measure(data, source_ohm=SOURCE_OHM):
 
     # Measure every level
     levels = []
-    for start in level_windows(time[-1]):
-        amplitude_low, amplitude_high = extremes(time, envelope, FREQUENCY, start, MEASURE_CYCLES)
+    for start in level_windows(time[-1], frequency):
+        amplitude_low, amplitude_high = extremes(time, envelope, frequency, start, MEASURE_CYCLES)
         if amplitude_high - amplitude_low > 1e-6 * max(amplitude_high, 1e-9):
             raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
         input_w = available_power(amplitude_high, source_ohm)
-        output_w = load_power(phasor(time, output, FREQUENCY, start, MEASURE_CYCLES), LOAD_OHM)
-        supply_a = mean(time, supply_current, FREQUENCY, start, MEASURE_CYCLES)
-        supply_w = mean(time, supply, FREQUENCY, start, MEASURE_CYCLES) * supply_a
+        output_w = load_power(phasor(time, output, frequency, start, MEASURE_CYCLES), LOAD_OHM)
+        supply_a = mean(time, supply_current, frequency, start, MEASURE_CYCLES)
+        supply_w = mean(time, supply, frequency, start, MEASURE_CYCLES) * supply_a
         levels.append({"start": start, "input_w": input_w, "output_w": output_w,
                        "supply_a": supply_a, "supply_w": supply_w})
     if len(levels) < 3:
@@ -93,16 +93,16 @@ def measure(data, source_ohm=SOURCE_OHM):
     at_p1db = levels[index]["start"]
     peaks, swings, quiescent, reverse = {}, {}, {}, {}
     for name, vds in voltages.items():
-        low, high = extremes(time, vds, FREQUENCY, at_p1db, MEASURE_CYCLES)
+        low, high = extremes(time, vds, frequency, at_p1db, MEASURE_CYCLES)
         peaks[name] = high
-        swings[name] = abs(phasor(time, vds, FREQUENCY, at_p1db, MEASURE_CYCLES))
-        quiescent[name] = mean(time, vds, FREQUENCY, first, MEASURE_CYCLES)
+        swings[name] = abs(phasor(time, vds, frequency, at_p1db, MEASURE_CYCLES))
+        quiescent[name] = mean(time, vds, frequency, first, MEASURE_CYCLES)
         # Each well junction of M2 to M4 is reverse-biased by the device's Vds
         # (p-well to deep n-well) and by its drain voltage (deep n-well to substrate).
         if not name.startswith("m1"):
             drain = sum(voltages[other + name[-1]] for other in DEVICES[:DEVICES.index(name[:2]) + 1])
             reverse[name + "_pwell"] = low
-            reverse[name + "_dnwell"] = extremes(time, drain, FREQUENCY, at_p1db, MEASURE_CYCLES)[0]
+            reverse[name + "_dnwell"] = extremes(time, drain, frequency, at_p1db, MEASURE_CYCLES)[0]
     figures["vds_peak_v"] = worst(peaks)[1]
     for device in DEVICES:
         figures[f"vds_peak_{device}_v"] = max(peaks[device + side] for side in SIDES)
@@ -119,9 +119,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a power sweep")
     parser.add_argument("--source-ohm", type=float, default=SOURCE_OHM,
                         help="resistance behind the generator's open-circuit peak")
+    parser.add_argument("--frequency", type=float, default=FREQUENCY,
+                        help="carrier of the sweep in Hz, which sets the level windows")
     arguments = parser.parse_args(argv)
+    if not arguments.frequency > 0:
+        parser.error(f"the carrier must be a positive frequency, not {arguments.frequency}")
     return report.run("power_post", lambda folder: measure(
-        read_wrdata(folder / "sweep.txt"), arguments.source_ohm))
+        read_wrdata(folder / "sweep.txt"), arguments.source_ohm, arguments.frequency))
 
 
 if __name__ == "__main__":

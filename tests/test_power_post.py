@@ -97,3 +97,15 @@ def test_source_resistance_scales_the_input():
     assert figures["gain_small_db"] == pytest.approx(20.0 + offset, abs=0.01)
     assert figures["input_p1db_dbm"] == pytest.approx(-5.0 - offset, abs=0.01)
     assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
+
+
+def test_sweep_at_another_carrier():
+    print("reading the same sweep stretched to a 2.40 GHz carrier")
+    data = synthetic_sweep()
+    # Every level and window is counted in cycles, so stretching time moves the carrier
+    data["time"] = data["time"] * FREQUENCY / 2.40e9
+    figures = power_post.measure(data, frequency=2.40e9)
+    assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
+    assert figures["gain_small_db"] == pytest.approx(20.0, abs=0.01)
+    # Read at 2.44 GHz, the windows hold no whole cycles and P1dB reads 0.4 dB low
+    assert abs(power_post.measure(data)["p1db_dbm"] - 14.0) > 0.2
