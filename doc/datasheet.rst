@@ -1,14 +1,56 @@
 DAESP datasheet
 ===============
 
-DAESP is a 2.44 GHz two-range differential power amplifier on SKY130. You
-drive it from a 50 ohm source through the off-core input balun, and it
-delivers its power into 50 ohm through the off-core output match and balun,
-which also feeds VDD to the stack drains. Every figure on this page is from
-the whole sign-off runs of revision df6e92a, on the extracted power stage with
-the schematics of the driver, the divider and the bias generator and the
-estimated wire loads between the blocks. The model's figures are not built
-yet.
+DAESP is a 2.44 GHz two-range differential power amplifier on SKY130, for the
+transmit path of a low-power radio. You drive it from a 50 ohm source through
+the off-core input balun, and it delivers its power into 50 ohm through the
+off-core output match and balun, which also feeds VDD to the stack drains. A
+neutralized thick-oxide driver pair with an inductive tank drives a four-stack
+of nfet_01v8 devices on each side, whose upper gates return to ground through
+split MIM capacitors so that the four devices share the drain swing.
+
+::
+
+                 off-core, Q = 10                                      off-core, Q = 10
+    RFIN 50 ohm --[input balun]--> driver ==> power_stage ==> [output match, balun] --> RFOUT 50 ohm
+                                     ^  ^        ^  ^  ^               ^ VDD feed
+                          driver_load|  |vbd  vb1|  |vg2, vg3          |  vg4
+                           (lumped L)   |        |  +--- bias_divider <+-- VDD
+    IREF, RANGE ---------------> bias_generator -+
+
+Every transistor figure on this page is from the whole sign-off runs of
+revision 6bbb373, on the extracted power stage with the schematics of the
+driver, the divider and the bias generator and the estimated wire loads
+between the blocks. The model's figures come from the model bench of the same
+runs, whose block runs simulate the same netlists.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - rfin_p, rfin_n
+     - input
+     - driver gates, AC-coupled inside the driver, about 100 ohm each
+   * - rfout_p, rfout_n
+     - output
+     - top drains of the two stacks, returned to VDD by the output network
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - ground
+     - substrate and the sources of the bottom devices
+   * - iref
+     - input
+     - 20 uA reference current
+   * - range
+     - input
+     - range select
 
 Operation
 ---------
@@ -39,33 +81,147 @@ drive. At high-range P1dB at typical the amplifier draws about 45 mA.
    * - RANGE
      - 1.8 V CMOS level, at most 1.98 V, about 325 kohm pull-down on chip
 
-Ports
------
+Results
+-------
+
+The table below gives every row of the specification and of the project, with
+its limit, its value at typical (tt, 3.3 V, 27 C), its worst value over the
+five corners and the runs at their extra conditions, where that worst value
+was taken, and what was simulated. It comes from the whole
+``signoff run signoff/daesp.toml`` of revision 6bbb373. A row given at
+typical only is a mismatch row (20 samples at tt) or was run at typical alone.
+The model rows come from the ``model`` bench of the same run, whose model is
+fitted at each corner to block runs of the extracted stage.
+
+.. include:: datasheet_summary.rst
+
+All rows are met except the stretch row imd3_backoff, which gates nothing
+and stands in ``signoff/pending`` with the attempts made on it.
+
+Curves at typical
+-----------------
+
+Gain and PAE against output power in both ranges, from the power_high and
+power_low runs at tt of the same whole run (extracted stage). The high range
+expands its gain by about 1.6 dB before it compresses.
+
+.. image:: power_tt.png
+
+S21 from 0.1 to 10 GHz, Rollett k and Edwards-Sinsky mu in both ranges, from
+the sparams run at tt of the same whole run (extracted stage). k stays above
+300 and mu above 1 at every corner.
+
+.. image:: sparams_tt.png
+
+``make plots`` draws both from the whole run's folder, with
+``daesp/plots.py``.
+
+Behavioural model
+-----------------
+
+The model in ``daesp/model.py`` is a complex-baseband AM-AM and AM-PM model.
+At each corner the ``model`` bench runs two block simulations through the
+corner's models and the project's netlists.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
-     - Type
-     - Description
-   * - rfin_p, rfin_n
-     - input
-     - driver gates, AC-coupled inside the driver, about 100 ohm each
-   * - rfout_p, rfout_n
-     - output
-     - top drains of the two stacks, returned to VDD by the output network
-   * - vdd
-     - supply
-     - 3.0 to 3.6 V
-   * - vss
-     - ground
-     - substrate and the sources of the bottom devices
-   * - iref
-     - input
-     - 20 uA reference current
-   * - range
-     - input
-     - range select
+   * - Block run
+     - Input
+     - Load
+     - Curve
+   * - driver
+     - 50 ohm generator through the input balun
+     - its tank, the wire estimates and the extracted stage's input, with the
+       stage's drains held at the supply
+     - drain voltage over the generator's open-circuit peak
+   * - stage
+     - a generator behind the driver's 2.5 kohm a side, 0.1 pF and its tank
+     - the output feed, the output match and balun, 50 ohm
+     - output voltage over the stage's input voltage
+
+Each curve is fitted as a memoryless polynomial of the input peak with complex
+coefficients, of the lowest order, at most 12, that stays within 0.05 dB and
+0.5 degrees of the block run. The model cascades the two curves at the stage's
+input node and finds its own P1dB from its own sweep. The bench also runs the
+transistor sweep of the whole chain, and prints the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model P1dB (dBm)
+     - Model minus transistors (dB)
+     - IMD3 at 6 dB back-off (dBc)
+   * - tt
+     - 16.47
+     - +0.06
+     - -20.2
+   * - ss_cold_low
+     - 14.74
+     - +0.17
+     - -20.9
+   * - ss_cold_high
+     - 15.66
+     - +0.20
+     - -20.0
+   * - ss_hot_high
+     - 14.64
+     - +0.16
+     - -20.6
+   * - ff_cold_low
+     - 16.98
+     - -0.33
+     - -21.1
+
+The model agrees with the transistors within 0.5 dB at every corner, but only
+for the stack as designed. With C4 left out, the planted fault, the model
+reads 10.58 dBm at ss_hot_high against 7.82 dBm on transistors, because the
+driver block's stage cannot swing its output.
+
+The figure below sets the model's gain and output phase against the chain's
+transistor sweep at tt and at ss_hot_high. The AM-PM of both is about 35 to
+40 degrees at P1dB, and the model's is up to 6 degrees larger.
+
+.. image:: model_curves.png
+
+Long sweeps
+-----------
+
+These sweeps are too long for CI. Each is a make target that writes its own
+record page, failures too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it runs
+     - Record
+   * - ``make model-sweeps``
+     - the model bench at tt and ss_hot_high, then two-tone IMD3 against
+       output power and the back-off sweep (gain, PAE and AM-PM) on the model
+     - ``doc/model_sweeps.rst``
+   * - ``make frequency``
+     - power sweeps on transistors from 2.40 to 2.48 GHz at tt and
+       ss_hot_high
+     - ``doc/frequency_sweep.rst``
+   * - ``make crossings``
+     - each block's shortest bench at the 16 crossings of process,
+       temperature, supply and passives
+     - ``doc/crossings.rst``
+
+IMD3 on the model is about -34 dBc 24 dB below P1dB, rises to about -20 dBc
+near 10 dB below P1dB, where the gain expansion peaks, and stays near -20 dBc
+up to P1dB. PAE on the model follows the transistors within about
+1 point down the back-off sweep.
+
+.. image:: model_sweeps.png
+
+Across 2.40 to 2.48 GHz on transistors, P1dB moves by at most 0.4 dB, gain by
+at most 0.6 dB and PAE by at most 0.5 points, and every figure stays inside
+its limit at both corners.
+
+.. image:: frequency_sweep.png
 
 Off-core networks
 -----------------
@@ -108,7 +264,7 @@ Results at every corner
 -----------------------
 
 The table below comes from the whole ``signoff run signoff/daesp.toml`` of
-revision df6e92a. Each cell gives the value at that corner, then its extra runs
+revision 6bbb373. Each cell gives the value at that corner, then its extra runs
 after a slash: at 3.6 V for the stress rows, at 85 C and 3.6 V for the
 fast-corner stress row, and at 85 C (and 3.0 V at ff) for the rows kept from
 the crossings. Each mismatch row is given over its 20 samples at typical. The
@@ -122,11 +278,3 @@ The drawn stage alone is judged by ``signoff run signoff/power_stage.toml`` of
 the same revision, at tt, ss_cold_high and ff_cold_low, on its extraction.
 
 .. include:: datasheet_stage_table.rst
-
-Not yet shown
--------------
-
-The model rows (model P1dB, its agreement with the transistors within 0.5 dB,
-and two-tone IMD3 at 6 dB back-off) are not built. Figures at the crossings
-of process, temperature, supply and passives outside the five corners are in
-``doc/crossings.rst``.

@@ -100,7 +100,8 @@ First review
      - No planted fault moved a figure of the model.
      - Minor
      - The model's own P1dB is a row that the C2 and C4 swap must fail.
-     - Not built. The model bench and its fault are pending.
+       The swap turned out too weak (R24), and C4 left out is the fault.
+     - The planted fault ``c4_left_out`` fails model_p1db_high.
    * - R11
      - About 47 sweeps at 6.4 ps steps did not fit the CPU budget.
      - Serious
@@ -282,3 +283,83 @@ df6e92a, on the extracted power stage.
      - ``make crossings`` (``doc/crossings.rst``), and the project rows
        pae_hot_low_passives_ss, pae_hot_low_passives_ff,
        p1db_hot_low_passives_ff and gain_hot_low_passives_ff in CI.
+
+Fourth review
+-------------
+
+The model, its planted fault and the long sweeps were read against the
+specification's model paragraph and the architecture's fault list while they
+were built. The figures below are from ``signoff sim signoff/daesp.toml model``
+at each corner on the extracted power stage, and from copies with the fault
+patches applied and the stage drawn and extracted again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - The planned model fault, C2 and C4 swapped in the netlist and the
+       layout script, moves the model's P1dB only from 14.64 to 13.44 dBm at
+       ss_hot_high (transistors 14.48 to 13.42 dBm, and 16.41 to 15.21 dBm at
+       tt), so it never takes the model below 12 dBm and model_p1db_high
+       cannot catch it. On the extraction it does break the stress row
+       (2.37 V at tt and 3.6 V), which R9 had not expected from the
+       schematic.
+     - Serious
+     - The swap stays in as a listed miss. The model's fault is the nearest
+       gate capacitor slip that the row catches, both halves of C4 left out
+       of the netlist and the layout script, which gives a model P1dB of
+       10.58 dBm at ss_hot_high.
+     - The planted faults ``c4_left_out`` (must fail model_p1db_high) and
+       ``c2_c4_swap`` (listed in ``signoff/pending``).
+   * - R25
+     - The driver block is loaded by the stage with its drains held at the
+       supply, so near compression it sees a slightly different stage input
+       than in the chain. At tt its drain swing is up to 0.2 dB lower and its
+       phase up to 7 degrees different.
+     - Minor
+     - Both block runs meet at the stage's input node, and the stage block is
+       driven through the driver's output resistance and tank. The model's
+       P1dB stays within 0.33 dB of the transistors at every corner, and the
+       AM-PM plot shows the remaining phase difference.
+     - model_agreement at every corner.
+   * - R26
+     - With C4 left out the model's P1dB is 2.76 dB above the transistors'
+       at ss_hot_high (10.58 against 7.82 dBm), because the driver block's
+       stage cannot swing its output and misses how the mis-sized stack
+       loads the driver.
+     - Minor
+     - The model is fitted and judged on the designed stack only. The
+       datasheet says so.
+     - The fault run of ``c4_left_out`` at ss_hot_high.
+   * - R27
+     - Two-tone IMD3 at 6 dB back-off is about -20 dBc at every corner
+       against the stretch row's -30 dBc. The chain's gain expands by about
+       1.6 dB before it compresses.
+     - Minor
+     - None adopted. The attempts are in the design notes and the row stands
+       in ``signoff/pending``.
+     - imd3_backoff at every corner, and ``make model-sweeps``
+       (``doc/model_sweeps.rst``).
+   * - R28
+     - A carrier whose 64th of a cycle loses digits in ngspice's six-digit
+       print of the time step places a sample on the next level's ramp, and
+       the power measurement refuses the sweep. It happened at 2.42 and
+       2.48 GHz.
+     - Minor
+     - ``scripts/frequency_sweep.py`` moves each carrier by at most 0.63 ppm
+       to a value whose step prints exactly. 2.44 GHz already prints exactly.
+     - ``make frequency`` (``doc/frequency_sweep.rst``), 10 of 10 sweeps
+       measured.
+   * - R29
+     - The datasheet's power plot gave output power against input power with
+       no PAE, and the S-parameter plot gave k without mu.
+     - Minor
+     - The plots give gain and PAE against output power in both ranges, and
+       k and mu in both ranges.
+     - ``make plots``.

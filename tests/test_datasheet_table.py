@@ -1,0 +1,69 @@
+"""Worst values and limits of the datasheet summary."""
+
+import importlib.util
+from collections import OrderedDict
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Load the script as a module
+spec = importlib.util.spec_from_file_location("datasheet_table", ROOT / "scripts" / "datasheet_table.py")
+datasheet_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet_table)
+
+
+def values(pairs):
+    return OrderedDict((where, (value, "dB", "schematic")) for where, value in pairs)
+
+
+def test_worst_of_a_lower_limit_in_both_orders():
+    limit = {"name": "gain", "min": 15}
+    assert datasheet_table.worst(values([("tt", 19.5), ("ss_hot_high", 18.1)]), limit) == (18.1, "ss_hot_high")
+    assert datasheet_table.worst(values([("ss_hot_high", 18.1), ("tt", 19.5)]), limit) == (18.1, "ss_hot_high")
+
+
+def test_worst_of_an_upper_limit_in_both_orders():
+    limit = {"name": "stress", "max": 2.0}
+    assert datasheet_table.worst(values([("tt", 1.79), ("ss_cold_high", 1.84)]), limit) == (1.84, "ss_cold_high")
+    assert datasheet_table.worst(values([("ss_cold_high", 1.84), ("tt", 1.79)]), limit) == (1.84, "ss_cold_high")
+
+
+def test_worst_of_a_band_is_nearest_either_edge():
+    limit = {"name": "agreement", "min": -0.5, "max": 0.5}
+    pairs = [("tt", 0.06), ("ff_cold_low", -0.33), ("ss_cold_high", 0.2)]
+    assert datasheet_table.worst(values(pairs), limit) == (-0.33, "ff_cold_low")
+    assert datasheet_table.worst(values(pairs[::-1]), limit) == (-0.33, "ff_cold_low")
+
+
+def test_a_value_outside_has_negative_margin():
+    assert datasheet_table.margin(12.5, {"name": "p1db", "min": 12}) == pytest.approx(0.5)
+    assert datasheet_table.margin(11.0, {"name": "p1db", "min": 12}) == pytest.approx(-1.0)
+    assert datasheet_table.margin(-20.0, {"name": "imd3", "max": -30}) == pytest.approx(-10.0)
+
+
+def test_row_without_a_limit_fails():
+    with pytest.raises(SystemExit):
+        datasheet_table.margin(1.0, {"name": "loose"})
+
+
+def test_row_missing_from_the_configuration_fails():
+    with pytest.raises(SystemExit):
+        datasheet_table.summary_lines({"unknown": values([("tt", 1.0)])}, {}, "x", "y")
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "broken.toml"
+    config.write_text("[[spec]\nname = ")
+    with pytest.raises(SystemExit):
+        datasheet_table.read_limits(config)
+    with pytest.raises(SystemExit):
+        datasheet_table.read_limits(tmp_path / "missing.toml")
+
+
+def test_limits_come_through_the_include(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "p1db"\nfigure = "power.p1db_dbm"\nmin = 12\n')
+    config = tmp_path / "design.toml"
+    config.write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    assert datasheet_table.read_limits(config)["p1db"]["min"] == 12
