@@ -141,8 +141,10 @@ corner's models and the project's netlists.
      - output voltage over the stage's input voltage
 
 Each curve is fitted as a memoryless polynomial of the input peak with complex
-coefficients, of the lowest order, at most 12, that stays within 0.05 dB and
-0.5 degrees of the block run. The model cascades the two curves at the stage's
+coefficients, of the lowest order up to 12 that stays within 0.05 dB and
+0.5 degrees of the block run, or else of the order that comes closest. The
+stage curve needed order 12 at four corners, and at ss_cold_low and
+ss_cold_high it stays only within 0.058 and 0.067 dB. The model cascades the two curves at the stage's
 input node and finds its own P1dB from its own sweep. The bench also runs the
 transistor sweep of the whole chain, and prints the difference.
 
@@ -176,12 +178,14 @@ transistor sweep of the whole chain, and prints the difference.
 
 The model agrees with the transistors within 0.5 dB at every corner, but only
 for the stack as designed. With C4 left out, the planted fault, the model
-reads 10.58 dBm at ss_hot_high against 7.82 dBm on transistors, because the
-driver block's stage cannot swing its output.
+reads 10.58 dBm at ss_hot_high against 7.82 dBm on transistors (the fault
+run of the same whole run), because the driver block's stage cannot swing its
+output.
 
-The figure below sets the model's gain and output phase against the chain's
-transistor sweep at tt and at ss_hot_high. The AM-PM of both is about 35 to
-40 degrees at P1dB, and the model's is up to 6 degrees larger.
+The figure below, from ``make model-sweeps`` at revision acf3fd9, sets the
+model's gain and output phase against the chain's transistor sweep at tt and
+at ss_hot_high. The transistors' AM-PM is 34 degrees at P1dB at tt and 35 at
+ss_hot_high, and near P1dB the model's is up to 7 degrees larger.
 
 .. image:: model_curves.png
 
@@ -210,16 +214,21 @@ record page, failures too.
        temperature, supply and passives
      - ``doc/crossings.rst``
 
-IMD3 on the model is about -34 dBc 24 dB below P1dB, rises to about -20 dBc
-near 10 dB below P1dB, where the gain expansion peaks, and stays near -20 dBc
-up to P1dB. PAE on the model follows the transistors within about
-1 point down the back-off sweep.
+The figures below are from ``make model-sweeps`` at revision acf3fd9 (model,
+tt and ss_hot_high) and from ``scripts/frequency_sweep.py`` at the same
+revision (transistors with the extracted stage, tt and ss_hot_high). At tt
+IMD3 on the model is -42 dBc 24 dB below P1dB and passes -30 dBc about 18 dB
+below. It rises to about -20 dBc 10 dB below P1dB, where the gain expansion
+peaks, and stays near -20 dBc up to P1dB. Down the back-off sweep the model's
+PAE stays within 0.7 points of the transistors' at both corners.
 
 .. image:: model_sweeps.png
 
-Across 2.40 to 2.48 GHz on transistors, P1dB moves by at most 0.4 dB, gain by
-at most 0.6 dB and PAE by at most 0.5 points, and every figure stays inside
-its limit at both corners.
+Across 2.40 to 2.48 GHz on transistors, P1dB moves by at most 0.4 dB, the
+sweep's small-signal gain by at most 0.7 dB and PAE by at most 0.6 points.
+The lowest figures in the band, all at ss_hot_high, are a P1dB of 14.27 dBm
+and a PAE of 24.0 % at 2.40 GHz and a gain of 18.1 dB at 2.48 GHz, each
+inside its limit.
 
 .. image:: frequency_sweep.png
 

@@ -176,6 +176,28 @@ The stage bench's first sweep started 20 dB too low behind its 6 kohm source
 and ended with the stage compressed 0 dB. It now starts at 0 dBm of 50 ohm
 equivalent drive.
 
+Model
+-----
+
+The first block runs, made by hand outside signoff, wrote time with ngspice's
+default digits, and every measured window failed the check for uniform
+sampling. signoff's start-up file sets numdgt=10, and the model bench runs
+ngspice in signoff's environment, so it reads that file. A run of the block
+decks outside signoff needs SPICE_USERINIT_DIR pointed at a start-up file with
+the same setting.
+
+The stage block's first sweep reached 4.1 V of differential drive at the
+stage's input, against 5.2 V at the chain's last level, so the model's own
+sweep stopped 3 dB of input short of the chain's. The stage block now starts
+2 dB lower and runs 59 levels, to about 5.8 V.
+
+The C2 and C4 swap, planned as the model's fault, moved the model's P1dB by
+only 1.2 dB, to 13.44 dBm at ss_hot_high. Taking every gate capacitor to C4's
+size left 12.7 dBm on transistors at ss_hot_high, and taking all of them to
+C2's size raised P1dB to 15.5 dBm (merged netlist with its capacitors edited,
+one power_high sweep each). Leaving C4 out gave 9.3 dBm there, and it became
+the fault. The swap stays as a listed miss.
+
 Benches
 -------
 
