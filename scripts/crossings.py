@@ -7,11 +7,15 @@ import math
 import re
 import subprocess
 import sys
-import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from daesp.signoff_runs import FIGURE, NUMBER, STATEMENT, list_table as table, read_netlists  # noqa: E402
+from daesp import signoff_runs  # noqa: E402
 
 BENCHES = ["sparams", "quiescent", "bias_step"]
 POWER_BENCH = "power_high"
@@ -34,22 +38,18 @@ MAIN_FIGURES = {
     "power_high": ["gain_small_db", "supply_ma_p1db", "well_reverse_min_v"],
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"(\w+)=({NUMBER})")
 ROW = re.compile(
     rf"row (?P<name>\w+), (?P<verdict>\w+) on the (?P<netlist>[^:]+): "
     rf"(?P<value>{NUMBER})(?: (?P<unit>[^(]*?))? \((?P<limit>[^)]+)\) at (?P<where>.+)")
 BOUND = re.compile(rf"(at least|at most) ({NUMBER})")
-STATEMENT = re.compile(r"Not a sign-off\. (?P<netlists>.+); runs in (?P<folder>.+)")
-
-PRINTING = threading.Lock()
 
 
 def report(message):
-    """Print one progress line whole, whichever run finishes."""
-    with PRINTING:
-        sys.stdout.write(f"crossings: {message}\n")
-        sys.stdout.flush()
+    signoff_runs.report("crossings", message)
+
+
+def revision():
+    return signoff_runs.revision("crossings", ("doc/crossings.rst",))
 
 
 @dataclass
@@ -157,23 +157,6 @@ def parse_output(run, text, status):
     return run
 
 
-def read_netlists(folder):
-    """The netlist that signoff simulated for each cell, from its netlists folder."""
-    cells = {}
-    for path in sorted(Path(folder).glob("*.spice")):
-        cell = path.name.split(".")[0]
-        if path.name == f"{cell}.schematic.spice":
-            cells[cell] = "schematic"
-            continue
-        first = path.read_text().splitlines()[:1]
-        heading = first[0].lstrip("* ").strip() if first else ""
-        if heading.startswith(f"{cell}, "):
-            cells[cell] = heading[len(cell) + 2:]
-        else:
-            cells[cell] = f"netlist {path.name}"
-    return cells
-
-
 def worst_rows(runs):
     """The value of each row nearest its limit, or farthest outside it, over every run."""
     worst = {}
@@ -192,16 +175,6 @@ def read_corners(config):
     if not corners:
         raise SystemExit(f"crossings: {config} defines no corners")
     return corners
-
-
-def revision():
-    """The short revision and the paths that differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        raise SystemExit(f"crossings: git rev-parse failed: {head.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
-    changed = sorted(line[3:] for line in status.stdout.splitlines() if line[3:] != "doc/crossings.rst")
-    return head.stdout.strip(), changed
 
 
 def simulate(config, bench, corner, out):
@@ -224,15 +197,6 @@ def simulate(config, bench, corner, out):
 
 def number(value):
     return f"{value:.4g}"
-
-
-def table(header, lines):
-    """An RST list-table."""
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" for cell in cells[1:]]
-    return text + [""]
 
 
 def bench_table(bench, runs):

@@ -8,12 +8,16 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from daesp.signoff_runs import FIGURE, NUMBER, STATEMENT, list_table as table, read_netlists  # noqa: E402
+from daesp import signoff_runs  # noqa: E402
 
 CONFIG = "sweeps/frequency.toml"
 LIMITS = "signoff/daesp.limits.toml"
@@ -33,20 +37,16 @@ FIGURES = [
 ]
 CARRIER = "carrier_ghz"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"(\w+)=({NUMBER})")
 AT_FREQUENCY = re.compile(rf"frequency=({NUMBER})")
 STEP = re.compile(r"\.csparam\s+step_limit\s*=\s*\{\s*tcycle\s*/\s*(\d+)\s*\}")
-STATEMENT = re.compile(r"Not a sign-off\. (?P<netlists>.+); runs in (?P<folder>.+)")
-
-PRINTING = threading.Lock()
 
 
 def report(message):
-    """Print one progress line whole, whichever run finishes."""
-    with PRINTING:
-        sys.stdout.write(f"frequency_sweep: {message}\n")
-        sys.stdout.flush()
+    signoff_runs.report("frequency_sweep", message)
+
+
+def revision():
+    return signoff_runs.revision("frequency_sweep", (PAGE, PLOT))
 
 
 @dataclass
@@ -138,23 +138,6 @@ def parse_output(run, text, status):
     return run
 
 
-def read_netlists(folder):
-    """The netlist that signoff simulated for each cell, from its netlists folder."""
-    cells = {}
-    for path in sorted(Path(folder).glob("*.spice")):
-        cell = path.name.split(".")[0]
-        if path.name == f"{cell}.schematic.spice":
-            cells[cell] = "schematic"
-            continue
-        first = path.read_text().splitlines()[:1]
-        heading = first[0].lstrip("* ").strip() if first else ""
-        if heading.startswith(f"{cell}, "):
-            cells[cell] = heading[len(cell) + 2:]
-        else:
-            cells[cell] = f"netlist {path.name}"
-    return cells
-
-
 def check_netlists(run):
     """Require the extracted power stage in the run's netlists."""
     stage = run.cells.get("power_stage")
@@ -220,18 +203,6 @@ def lowest(runs, figure):
     return min(finished, key=lambda run: run.figures[figure])
 
 
-def revision():
-    """The short revision and the paths that differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        raise SystemExit(f"frequency_sweep: git rev-parse failed: {head.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
-                            check=True)
-    changed = sorted(line[3:] for line in status.stdout.splitlines()
-                     if line[3:] not in (PAGE, PLOT))
-    return head.stdout.strip(), changed
-
-
 def simulate(config, corner, frequency_ghz, carrier_hz, out):
     """Run one sweep at one corner and carrier in a folder of its own."""
     folder = out / f"frequency.sim.{corner}.{frequency_ghz:.2f}"
@@ -262,15 +233,6 @@ def simulate(config, corner, frequency_ghz, carrier_hz, out):
 
 def number(value, digits=1):
     return f"{value:.{digits}f}"
-
-
-def table(header, lines):
-    """An RST list-table."""
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" for cell in cells[1:]]
-    return text + [""]
 
 
 def corner_table(runs, limits):

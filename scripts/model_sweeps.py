@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from daesp import signoff_runs  # noqa: E402
 from daesp.model import Amplifier, Block  # noqa: E402
 from daesp.model_bench import read_record  # noqa: E402
 from daesp.sweep import compression_point  # noqa: E402
@@ -23,6 +24,7 @@ from daesp.waveform import MeasurementError  # noqa: E402
 
 CORNERS = ["tt", "ss_hot_high"]
 BACKOFFS_DB = [0, 1, 2, 3, 4, 6, 8, 10, 12]
+GENERATED = ("doc/model_sweeps.rst", "doc/model_curves.png", "doc/model_sweeps.png")
 TWO_TONE_BELOW_P1DB_DB = [24, 20, 16, 12, 10, 8, 6, 5, 4, 3, 2]
 
 
@@ -135,12 +137,9 @@ def plot_sweeps(results, target):
 
 
 def revision():
-    """Short revision and whether the work tree had changes."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
-    return commit + (" with uncommitted changes" if changed else "")
+    """Short revision, and whether the work tree had other changes."""
+    head, changed = signoff_runs.revision("model_sweeps", GENERATED)
+    return head + (" with uncommitted changes" if changed else "")
 
 
 def write_page(results, failures, name, target):
