@@ -219,8 +219,11 @@ tt and ss_hot_high) and from ``scripts/frequency_sweep.py`` at the same
 revision (transistors with the extracted stage, tt and ss_hot_high). At tt
 IMD3 on the model is -42 dBc 24 dB below P1dB and passes -30 dBc about 18 dB
 below. It rises to about -20 dBc 10 dB below P1dB, where the gain expansion
-peaks, and stays near -20 dBc up to P1dB. Down the back-off sweep the model's
-PAE stays within 0.7 points of the transistors' at both corners.
+peaks, and stays near -20 dBc up to P1dB. The main cause is AM-PM. The
+driver's tank turns by about 30 degrees as the stage's input capacitance
+falls with drive, and the design notes record three attempts to reduce it.
+Down the back-off sweep the model's PAE stays within 0.7 points of the
+transistors' at both corners.
 
 .. image:: model_sweeps.png
 

@@ -198,6 +198,59 @@ C2's size raised P1dB to 15.5 dBm (merged netlist with its capacitors edited,
 one power_high sweep each). Leaving C4 out gave 9.3 dBm there, and it became
 the fault. The swap stays as a listed miss.
 
+Linearity at back-off
+---------------------
+
+The stretch row asks for two-tone IMD3 of -30 dBc or better at 6 dB below
+the model's high-range P1dB, and the design gives -20.2 dBc at tt and
+-20.6 dBc at ss_hot_high (model bench, revision 6bbb373). The cause is AM-PM
+more than the 1.6 dB of gain expansion. Refitting the tt curves with the
+phase held at its first level gives -29.3 dBc, and with the gain held
+instead, -20.4 dBc. The output phase turns by 40 degrees up to P1dB, 30 of
+them in the driver block. As drive rises, M1's voltage gain into node 1
+falls from 1.42 to 0.36, about 90 fF of Miller capacitance leaves each stage
+input, and the driver's 7.9 nH tank turns.
+
+Three attempts were made, each on the model at tt and, where it helped, with
+power_high, sparams and quiescent at tt, ss_hot_high and ff_cold_low
+(``signoff sim``, merged extraction, other blocks schematic). For the second
+and third the two new capacitors were added by hand to the merged extraction,
+since they are not drawn. None of them is in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - IMD3 tt / ss_hot_high (dBc)
+     - Why it was not taken
+   * - 1
+     - a second unit in the bias generator's high-range leg, stack idle
+       from 3.4 to about 4.5 mA a side
+     - -21.5 / not run
+     - The stage's expansion went, but the driver's phase turn grew to
+       31.5 degrees. Model P1dB 15.69 dBm at tt.
+   * - 2
+     - a 102 fF MIM capacitor (7.0 um) from each M1 gate to the other side's
+       node 1, about M1's Cgd
+     - -25.4 / -27.4
+     - Every row run was met (PAE at ff, 85 C, 3.0 V, low passives 20.45 %),
+       but the row is still missed, and the capacitors must cross the
+       centre line of the drawn stage.
+   * - 3
+     - 167 fF (9.0 um), about twice Cgd, so the driver's phase falls as the
+       stage's rises, with the tank at 7.5 nH and 11.50 ohm
+     - -36.5 / -39.9
+     - The lowest k at ss_hot_high fell from 767 to 87 and the core's
+       differential mu to 0.993 (low range) and 1.000 (high range). With
+       the driver shunts also cut to 2.65 kohm (-34.9 dBc at tt), PAE at
+       ff, 85 C, 3.0 V with low passives fell to 19.91 %.
+
+No attempt was run at ss_cold_high or through the chain, bias_step, startup
+and power_low benches. The second attempt is the best one that keeps every
+figure run inside its limit, and it needs the two capacitors drawn before it
+can be judged on the extraction.
+
 Benches
 -------
 

@@ -339,11 +339,12 @@ patches applied and the stage drawn and extracted again.
      - The fault run of ``c4_left_out`` at ss_hot_high.
    * - R27
      - Two-tone IMD3 at 6 dB back-off is about -20 dBc at every corner
-       against the stretch row's -30 dBc. The chain's gain expands by about
-       1.6 dB before it compresses.
+       against the stretch row's -30 dBc. The output phase turns by
+       40 degrees up to P1dB, and the gain expands by about 1.6 dB.
      - Minor
-     - None adopted. The attempts are in the design notes and the row stands
-       in ``signoff/pending``.
+     - None adopted. The phase turn of the driver's tank, as M1's Miller
+       capacitance falls with drive, is the main cause. Three attempts are
+       in the design notes, and the row stands in ``signoff/pending``.
      - imd3_backoff at every corner, and ``make model-sweeps``
        (``doc/model_sweeps.rst``).
    * - R28
