@@ -9,26 +9,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from daesp import power_post
+from daesp.model_bench import chain_curve
 from daesp.stability import edwards_sinsky_mu, read_sparameters, rollett_k
-from daesp.sweep import available_power, dbm, load_power, power_added_efficiency
-from daesp.waveform import column, extremes, mean, phasor, read_wrdata
+from daesp.sweep import power_added_efficiency
+from daesp.waveform import read_wrdata
 
 
 def sweep_curve(folder):
     """Input power, output power and PAE of every level."""
-    data = read_wrdata(folder / "sweep.txt")
-    time = column(data, "time")
-    supply_current = -column(data, "i(vdd)")
-    rows = []
-    for start in power_post.level_windows(time[-1]):
-        amplitude = extremes(time, column(data, "v(envelope)"), power_post.FREQUENCY, start, 10)[1]
-        output = phasor(time, column(data, "v(rfout)"), power_post.FREQUENCY, start, 10)
-        input_w, output_w = available_power(amplitude, 50.0), load_power(output, 50.0)
-        supply_w = (mean(time, column(data, "v(vdd)"), power_post.FREQUENCY, start, 10)
-                    * mean(time, supply_current, power_post.FREQUENCY, start, 10))
-        rows.append((dbm(input_w), dbm(output_w), power_added_efficiency(output_w, input_w, supply_w)))
-    return np.array(rows)
+    input_dbm, output_dbm, _, supply_w = chain_curve(read_wrdata(folder / "sweep.txt"))
+    efficiency = power_added_efficiency(1e-3 * 10 ** (output_dbm / 10), 1e-3 * 10 ** (input_dbm / 10),
+                                        supply_w)
+    return np.column_stack([input_dbm, output_dbm, efficiency])
 
 
 def plot_power(runs, target):

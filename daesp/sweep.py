@@ -54,8 +54,8 @@ def compression_point(input_dbm, output_dbm, drop_db=1.0):
 
 
 def power_added_efficiency(output_w, input_w, supply_w):
-    """PAE in percent."""
-    if supply_w <= 0:
+    """PAE in percent, of single values or of arrays level by level."""
+    if np.any(np.asarray(supply_w) <= 0):
         raise MeasurementError(f"supply power {supply_w} W is not positive")
     return 100.0 * (output_w - input_w) / supply_w
 

@@ -264,3 +264,22 @@ one cycle past the last level.
 
 The bias step deck's settling check could never trip, because its window ended
 where the late test began. The window now runs through the final average.
+
+The first frequency sweep failed at 2.42 and 2.48 GHz at both corners. The
+sweep schedule hands its time step, a 64th of a cycle, to tran as text with six
+significant digits, and where that rounds down a sample falls just before each
+level change and takes in part of the next level's ramp, which the power
+measurement refuses. scripts/frequency_sweep.py now moves each carrier by at
+most 0.63 ppm to a value whose step prints exactly. The 2.44 GHz benches round
+up and are not affected.
+
+The back-off table took the first level of a sweep at or above each output
+power and interpolated from the level before it, so an output power outside
+the sweep would have been read from the sweep's other end without a word. It
+now refuses that.
+
+Two long sweeps started together each rebuilt the layout and the extraction in
+the same build folder, and one Magic run was killed while it wrote the GDS.
+The model sweep that went on gave the whole run's figures to the digit, but
+you should run the make targets that depend on ``extracted`` one after the
+other.

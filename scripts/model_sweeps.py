@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 from daesp import signoff_runs  # noqa: E402
 from daesp.model import Amplifier, Block  # noqa: E402
 from daesp.model_bench import read_record  # noqa: E402
-from daesp.sweep import compression_point  # noqa: E402
+from daesp.sweep import compression_point, power_added_efficiency  # noqa: E402
 from daesp.waveform import MeasurementError  # noqa: E402
 
 CORNERS = ["tt", "ss_hot_high"]
@@ -61,27 +61,36 @@ def two_tone_sweep(amplifier, p1db):
     return rows
 
 
+def efficiency(input_dbm, output_dbm, supply_w):
+    """PAE in percent of every level of a sweep."""
+    return power_added_efficiency(1e-3 * 10 ** (output_dbm / 10), 1e-3 * 10 ** (input_dbm / 10),
+                                  supply_w)
+
+
+def at_output(target, output_dbm, columns):
+    """Each column where a rising sweep first reaches an output power, interpolated."""
+    reached = np.nonzero(output_dbm >= target)[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise MeasurementError(f"{target:.2f} dBm of output lies outside the sweep")
+    index = reached[0]
+    share = (target - output_dbm[index - 1]) / (output_dbm[index] - output_dbm[index - 1])
+    return [value[index - 1] + share * (value[index] - value[index - 1]) for value in columns]
+
+
 def back_off_sweep(amplifier, transistors):
     """Gain, PAE and AM-PM of the model and the transistors at set back-offs."""
     input_dbm, output_dbm, phase, supply_w = amplifier.sweep()
     p1db = compression_point(input_dbm, output_dbm)[0]
-    pae = 100 * (10 ** (output_dbm / 10) - 10 ** (input_dbm / 10)) * 1e-3 / supply_w
-    transistor_pae = 100 * (10 ** (transistors["output_dbm"] / 10)
-                            - 10 ** (transistors["input_dbm"] / 10)) * 1e-3 / transistors["supply_w"]
-    transistor_phase = transistors["phase_degrees"] - transistors["phase_degrees"][0]
+    model_columns = (input_dbm, efficiency(input_dbm, output_dbm, supply_w), phase - phase[0])
+    transistor_columns = (transistors["input_dbm"],
+                          efficiency(transistors["input_dbm"], transistors["output_dbm"],
+                                     transistors["supply_w"]),
+                          transistors["phase_degrees"] - transistors["phase_degrees"][0])
     rows = []
     for backoff in BACKOFFS_DB:
         target = p1db - backoff
-        # Take the first crossing of each rising sweep
-        index = int(np.argmax(output_dbm >= target))
-        share = (target - output_dbm[index - 1]) / (output_dbm[index] - output_dbm[index - 1])
-        model = [value[index - 1] + share * (value[index] - value[index - 1])
-                 for value in (input_dbm, pae, phase - phase[0])]
-        step = int(np.argmax(transistors["output_dbm"] >= target))
-        part = ((target - transistors["output_dbm"][step - 1])
-                / (transistors["output_dbm"][step] - transistors["output_dbm"][step - 1]))
-        measured = [value[step - 1] + part * (value[step] - value[step - 1])
-                    for value in (transistors["input_dbm"], transistor_pae, transistor_phase)]
+        model = at_output(target, output_dbm, model_columns)
+        measured = at_output(target, transistors["output_dbm"], transistor_columns)
         rows.append((backoff, target, target - model[0], model[1], model[2],
                      target - measured[0], measured[1], measured[2]))
     return rows

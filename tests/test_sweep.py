@@ -63,3 +63,11 @@ def test_interpolate_refuses_extrapolation():
     assert interpolate(1.5, [1.0, 2.0], [10.0, 20.0]) == pytest.approx(15.0)
     with pytest.raises(MeasurementError):
         interpolate(2.5, [1.0, 2.0], [10.0, 20.0])
+
+
+def test_efficiency_level_by_level():
+    output_w = np.array([0.02, 0.001])
+    input_w = np.array([0.001, 0.02])
+    assert power_added_efficiency(output_w, input_w, np.array([0.1, 0.1])) == pytest.approx([19.0, -19.0])
+    with pytest.raises(MeasurementError):
+        power_added_efficiency(output_w, input_w, np.array([0.1, 0.0]))
