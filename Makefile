@@ -3,6 +3,8 @@ CONFIG := signoff/daesp.toml
 BENCHES := power_high power_low sparams quiescent chain bias_step startup model
 CORNER := tt
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
+BLOCKS := power_stage driver bias_divider bias_generator
+MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test signoff plots layout packages extracted crossings frequency model-sweeps
 
@@ -36,18 +38,26 @@ signoff: extracted
 plots: packages
 	python3 -m daesp.plots build/signoff/daesp/spec doc
 
-# Extract the power stage and merge its fingers
+# Extract the blocks and merge their fingers
+# BLOCKS=NAME limits this and the layout to one block. Each block's
+# configuration names its merged netlist in merged, so signoff extracts with
+# it set empty.
 extracted: layout packages
-	signoff extract -D merged= signoff/power_stage.toml power_stage
-	python3 -m daesp.merge_fingers build/extracted/power_stage.spice \
-	  build/extracted/power_stage_merged.spice
+	@for block in $(BLOCKS); do \
+	  echo "== Extracting $$block"; \
+	  signoff extract -D merged= signoff/$$block.toml $$block || exit 1; \
+	  python3 -m daesp.merge_fingers build/extracted/$$block.spice \
+	    build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
-# Draw the power stage
+# Draw the blocks
 layout:
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole \
-	  -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-	  ../../layout/power_stage.tcl </dev/null
+	@for block in $(BLOCKS); do \
+	  echo "== Drawing $$block"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	    ../../layout/$$block.tcl </dev/null) || exit 1; \
+	done
 
 # Run the benches at the crossings outside CI
 crossings: extracted packages
