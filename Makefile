@@ -2,7 +2,7 @@
 CONFIG := signoff/daesp.toml
 BENCHES := power_high power_low sparams quiescent chain bias_step startup model
 CORNER := tt
-PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
+PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 BLOCKS := power_stage driver bias_divider bias_generator
 MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -11,7 +11,7 @@ MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 # Install the Python packages
 # pip runs only when an import fails, so that a machine that has them stays offline.
 packages:
-	@python3 -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+	@python3 -c "import numpy, scipy, skrf, matplotlib, pytest, klayout.db" 2>/dev/null || \
 	  PIP_ROOT_USER_ACTION=ignore python3 -m pip install --quiet --disable-pip-version-check \
 	  $(PYTHON_PACKAGES)
 

@@ -3,20 +3,17 @@
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from daesp import power_post, report
+from daesp import decks, power_post, report
 from daesp.model import Amplifier, Block, BlockCurve
 from daesp.waveform import MeasurementError, column, extremes, mean, phasor, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = power_post.FREQUENCY
 MEASURE_CYCLES = power_post.MEASURE_CYCLES
-LOG_LINES = 15
 
 # Block runs and the transistor sweep, each a deck and the file it writes
 RUNS = {
@@ -26,32 +23,10 @@ RUNS = {
 }
 
 
-def compose(deck, header, netlist):
-    """A runnable deck: the deck's title, the corner's header and cells, then its body."""
-    lines = Path(deck).read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{deck} is empty")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
-
-
 def simulate(name, folder, header, netlist):
-    """Run one deck in its own folder and return the path of the data it wrote."""
+    """Run one of the model's decks in its own folder and return the data it wrote."""
     deck, data_name = RUNS[name]
-    run_folder = Path(folder) / name
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "deck.sp").write_text(compose(ROOT / deck, header, netlist))
-    print(f"model_bench: simulating the {name} run", file=sys.stderr, flush=True)
-
-    # Run ngspice with ROOT for the decks' includes
-    environment = dict(os.environ, ROOT=str(ROOT))
-    with open(run_folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT, check=False)
-    data = run_folder / data_name
-    if result.returncode != 0 or not data.is_file():
-        tail = (run_folder / "ngspice.log").read_text().splitlines()[-LOG_LINES:]
-        raise MeasurementError(f"the {name} run failed (exit {result.returncode}):\n" + "\n".join(tail))
-    return data
+    return decks.simulate(name, deck, data_name, folder, header, netlist)
 
 
 def differential(data, positive, negative):

@@ -48,16 +48,13 @@ def device_voltages(data):
     return voltages
 
 
-def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
-    """Figures of one power sweep at the given carrier, from a source of the given resistance."""
+def sweep_levels(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
+    """Window start, available input, output and supply of every whole level."""
     time = column(data, "time")
     envelope = column(data, "v(envelope)")
     output = column(data, "v(rfout)")
     supply = column(data, "v(vdd)")
     supply_current = -column(data, "i(vdd)")
-    voltages = device_voltages(data)
-
-    # Measure every level
     levels = []
     for start in level_windows(time[-1], frequency):
         amplitude_low, amplitude_high = extremes(time, envelope, frequency, start, MEASURE_CYCLES)
@@ -72,11 +69,62 @@ def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
     if len(levels) < 3:
         raise MeasurementError(f"only {len(levels)} whole levels in the sweep")
     print(f"power_post: {len(levels)} levels measured", file=sys.stderr)
+    return levels
+
+
+def compression(levels):
+    """Output P1dB, its input and the index of the first level at or above that input."""
+    input_dbm = np.array([dbm(level["input_w"]) for level in levels])
+    output_dbm = np.array([dbm(level["output_w"]) for level in levels])
+    return compression_point(input_dbm, output_dbm)
+
+
+def at_output(levels, target_dbm):
+    """Gain, supply current and PAE where the output first reaches target_dbm.
+
+    Each is interpolated linearly in output dBm between the two levels that
+    bracket the target. A sweep that starts above the target or never reaches
+    it cannot give them.
+    """
+    input_dbm = np.array([dbm(level["input_w"]) for level in levels])
+    output_dbm = np.array([dbm(level["output_w"]) for level in levels])
+    if output_dbm[0] > target_dbm:
+        raise MeasurementError(
+            f"the sweep starts at {output_dbm[0]:.2f} dBm of output, above {target_dbm} dBm")
+    reached = np.nonzero(output_dbm >= target_dbm)[0]
+    if len(reached) == 0:
+        raise MeasurementError(
+            f"the sweep reaches only {output_dbm.max():.2f} dBm of output, not {target_dbm} dBm")
+    index = max(int(reached[0]), 1)
+    share = (target_dbm - output_dbm[index - 1]) / (output_dbm[index] - output_dbm[index - 1])
+
+    # Interpolate each figure between the bracketing levels
+    def between(values):
+        return float(values[index - 1] + share * (values[index] - values[index - 1]))
+
+    efficiency = [power_added_efficiency(level["output_w"], level["input_w"], level["supply_w"])
+                  for level in levels]
+    return {
+        "gain_db": between(output_dbm - input_dbm),
+        "supply_ma": 1e3 * between([level["supply_a"] for level in levels]),
+        "pae_pct": between(efficiency),
+    }
+
+
+def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY, outputs_dbm=()):
+    """Figures of one power sweep at the given carrier, from a source of the given resistance.
+
+    outputs_dbm lists output powers at which gain, supply current and PAE are
+    also printed.
+    """
+    time = column(data, "time")
+    voltages = device_voltages(data)
+    levels = sweep_levels(data, source_ohm, frequency)
 
     # Find the compression point
     input_dbm = np.array([dbm(level["input_w"]) for level in levels])
     output_dbm = np.array([dbm(level["output_w"]) for level in levels])
-    p1db, input_p1db, index = compression_point(input_dbm, output_dbm)
+    p1db, input_p1db, index = compression(levels)
     efficiency = [power_added_efficiency(level["output_w"], level["input_w"], level["supply_w"])
                   for level in levels]
     figures = {
@@ -87,6 +135,13 @@ def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
         "supply_ma_p1db": 1e3 * interpolate(
             input_p1db, input_dbm, [level["supply_a"] for level in levels]),
     }
+
+    # Read the figures at the listed output powers
+    for target in outputs_dbm:
+        label = f"{target:g}".replace("-", "minus")
+        for name, number in at_output(levels, target).items():
+            quantity, unit = name.rsplit("_", 1)
+            figures[f"{quantity}_{label}dbm_{unit}"] = number
 
     # Read stack voltages at the first level at or above the compression input
     first = levels[0]["start"]
@@ -121,11 +176,14 @@ def main(argv=None):
                         help="resistance behind the generator's open-circuit peak")
     parser.add_argument("--frequency", type=float, default=FREQUENCY,
                         help="carrier of the sweep in Hz, which sets the level windows")
+    parser.add_argument("--at-output", type=float, nargs="+", default=[], metavar="DBM",
+                        help="output powers at which gain, supply current and PAE are printed")
     arguments = parser.parse_args(argv)
     if not arguments.frequency > 0:
         parser.error(f"the carrier must be a positive frequency, not {arguments.frequency}")
     return report.run("power_post", lambda folder: measure(
-        read_wrdata(folder / "sweep.txt"), arguments.source_ohm, arguments.frequency))
+        read_wrdata(folder / "sweep.txt"), arguments.source_ohm, arguments.frequency,
+        arguments.at_output))
 
 
 if __name__ == "__main__":

@@ -109,3 +109,42 @@ def test_sweep_at_another_carrier():
     assert figures["gain_small_db"] == pytest.approx(20.0, abs=0.01)
     # Read at 2.44 GHz, the windows hold no whole cycles and P1dB reads 0.4 dB low
     assert abs(power_post.measure(data)["p1db_dbm"] - 14.0) > 0.2
+
+
+def test_figures_at_output_powers():
+    print("reading gain, supply current and PAE at 6 and 10 dBm of output")
+    figures = power_post.measure(synthetic_sweep(), outputs_dbm=(6.0, 10.0))
+    assert figures["gain_6dbm_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_10dbm_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["supply_10dbm_ma"] == pytest.approx(20.0, abs=0.01)
+    # 10 mW out for 0.1 mW in, and 4 mW out for 0.04 mW in, from 66 mW of supply
+    assert figures["pae_10dbm_pct"] == pytest.approx(100 * (10e-3 - 0.1e-3) / 0.066, abs=0.05)
+    assert figures["pae_6dbm_pct"] == pytest.approx(
+        100 * (10 ** 0.6 - 10 ** -1.4) * 1e-3 / 0.066, abs=0.05)
+
+
+def test_output_point_interpolates_between_levels():
+    print("reading a sweep whose supply current rises level by level")
+    data = synthetic_sweep()
+    period = 1.0 / FREQUENCY
+    cycles = data["time"] / period
+    index = np.where(cycles < power_post.FIRST_CYCLES, 0,
+                     np.minimum((cycles - power_post.FIRST_CYCLES) // power_post.LEVEL_CYCLES + 1,
+                                LEVELS - 1)).astype(int)
+    # 1 mA more at every level, so 9 dBm of output (input -11 dBm) lies between 4.5 and 5.5 mA over 20 mA
+    data["i(Vdd)"] = -(0.02 + 1e-3 * index)
+    figures = power_post.measure(data, outputs_dbm=(9.0,))
+    assert figures["supply_9dbm_ma"] == pytest.approx(24.5, abs=0.01)
+    assert figures["gain_9dbm_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_output_power_beyond_the_sweep_fails():
+    print("asking for 17 dBm from a sweep that saturates at 14 dBm")
+    with pytest.raises(MeasurementError):
+        power_post.measure(synthetic_sweep(), outputs_dbm=(17.0,))
+
+
+def test_output_power_below_the_first_level_fails():
+    print("asking for -10 dBm from a sweep that starts at 0 dBm of output")
+    with pytest.raises(MeasurementError):
+        power_post.measure(synthetic_sweep(), outputs_dbm=(-10.0,))
