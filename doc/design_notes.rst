@@ -142,6 +142,40 @@ the schematic stage with estimated wire loads. A 30 ns ramp, faster than the
 operating conditions allow, still takes M4's gate to drain to 2.35 to 2.64 V
 because vg4 lags its 5 pF decoupling.
 
+Bias divider
+------------
+
+The first unit for R1 to R3 was res_high_po 0.35 um wide, as the single
+resistors were. Each 0.35 um unit carries about 0.72 kohm of contact head, so
+21 units that keep the chain's 26 kohm would be 0.29 um long, below the kit's
+0.5 um. At 0.5 um the chain was 30 kohm, and vg2 fell 5.2 to 6.8 mV and vg3
+1.8 to 2.9 mV below the single resistors' taps at tt, ss_cold_low and
+ff_cold_low, at 3.0 and 3.6 V. The unit is now 0.69 um wide and 1.56 um long
+with a 0.41 kohm head, and 9, 7 and 5 units keep both taps within 1.2 mV of
+the single resistors at the five corners, at 3.0 and 3.6 V. What is left
+comes from the kit's contact heads, which have no temperature coefficient
+while the bodies have one, so the single resistors' ratio moved with
+temperature and the units' ratio does not. The wider unit also matches
+better. Over 200 mismatch samples at tt and 3.3 V the spread of vg2 fell from
+10.6 to 7.7 mV (one sigma) and that of vg3 from 9.1 to 6.9 mV. These figures
+are DC operating points of both schematics side by side in a deck outside
+the project, run with ``signoff sim`` at each corner.
+
+The extraction does not move the taps. The extracted divider's vg2 and vg3
+equal the schematic's to better than 1 nV at the five corners and both
+supplies, because Magic extracts each unit as the kit's 0.69 um resistor of
+the same length and the chain carries no wire resistance (``parasitics =
+"c"``). The taps were not re-centred. At 3.6 V the stage bench gave the same
+peak Vds with the extracted divider as with its schematic within 0.1 mV,
+1.882 V at tt and 1.973 V at ss_cold_high, and the same P1dB within
+0.001 dB (``divider_stage`` of the divider's configuration against ``stage``
+of the power stage's, both on the extracted stage).
+
+The first drawing failed metal1's minimum area (met1.6 in Magic's rules,
+m1.6 in the KLayout deck) at the foot diode's upper gate contact, which the
+generator draws at 0.067 um2 and which nothing joins. The layout script now
+grows that contact to 0.099 um2.
+
 Layout and extraction
 ---------------------
 
