@@ -67,3 +67,44 @@ def test_limits_come_through_the_include(tmp_path):
     config = tmp_path / "design.toml"
     config.write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     assert datasheet_table.read_limits(config)["p1db"]["min"] == 12
+
+
+def write_logs(folder, corners, skip=None):
+    """Power bench logs whose figures grow with the corner's index and the output."""
+    for range_index, bench in enumerate(("power_high", "power_low")):
+        for index, corner in enumerate(corners):
+            run = folder / bench / corner
+            run.mkdir(parents=True)
+            lines = ["power_post: 53 levels measured"]
+            for output in (0, 10):
+                for quantity, unit in (("gain", "db"), ("supply", "ma"), ("pae", "pct")):
+                    name = f"{quantity}_{output}dbm_{unit}"
+                    if name == skip:
+                        continue
+                    lines.append(f"{name} = {10 * range_index + output + index}")
+            (run / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_operating_points_give_typical_and_the_span(tmp_path):
+    print("reading the power logs of three corners")
+    corners = ["tt", "ss_hot_high", "ff_cold_low"]
+    write_logs(tmp_path, corners)
+    table = datasheet_table.point_lines(tmp_path, corners)
+    assert table[0][:4] == ["Range", "Output", "gain (dB) at tt", "gain (dB), corners"]
+    high_10 = table[2]
+    assert high_10[:4] == ["high", "10 dBm", "10", "10 to 12"]
+    low_0 = table[3]
+    assert low_0[:4] == ["low", "0 dBm", "10", "10 to 12"]
+
+
+def test_operating_point_missing_fails(tmp_path):
+    corners = ["tt", "ss_hot_high"]
+    write_logs(tmp_path, corners, skip="pae_10dbm_pct")
+    with pytest.raises(SystemExit):
+        datasheet_table.point_lines(tmp_path, corners)
+
+
+def test_operating_point_log_missing_fails(tmp_path):
+    write_logs(tmp_path, ["tt"])
+    with pytest.raises(SystemExit):
+        datasheet_table.point_lines(tmp_path, ["tt", "ss_hot_high"])
