@@ -210,6 +210,18 @@ The stage bench's first sweep started 20 dB too low behind its 6 kohm source
 and ended with the stage compressed 0 dB. It now starts at 0 dBm of 50 ohm
 equivalent drive.
 
+The first electromigration check put each finger strap's whole current
+through its narrowest metal1 section and read 1.12 of the LEF's 2.8 mA/um
+average at tt, 3.6 V, 85 C and the stage's own P1dB (26.2 mA average a side,
+1/32 of it a strap, over 0.26 um). The current enters a strap evenly through
+its 14 mcon cuts along the finger and leaves through the via1 cuts on one half
+of it, so no metal1 section carries the whole strap current. The section just
+below the first via1 cut carries 8 of 14 shares on 0.26 um, and the section
+at the finger's middle 7 of 14 on the generator's 0.23 um strip. Read that
+way, the worst strap is at 0.64 of its limit, and the straps were left as
+drawn (``signoff sim signoff/power_stage.toml electromigration`` at tt,
+ss_cold_high and ff_cold_low, 0.64, 0.61 and 0.60).
+
 Model
 -----
 
