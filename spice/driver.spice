@@ -8,8 +8,15 @@ xdevice_p outp gate_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11
 xdevice_n outn gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide for gm at 1.5 mA, current fixed by the 1/20 replica in the bias generator
 
 * Couple the inputs
-xcouple_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
-xcouple_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+* Each side is four units of 22.44 um, because the kit's MIM generator stops at 30 um.
+xcouple_p1 inp gate_p sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_p2 inp gate_p sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_p3 inp gate_p sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_p4 inp gate_p sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_n1 inn gate_n sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_n2 inn gate_n sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_n3 inn gate_n sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
+xcouple_n4 inn gate_n sky130_fd_pr__cap_mim_m3_1 w=22.44 l=22.44 $ quarter of 4.1 pF, 16 ohm at 2.44 GHz against the 100 ohm input
 
 * Feed the gates from vbd
 * Each side uses two 203 ohm halves in parallel, because a single 100 ohm res_high_po would be shorter than its contact head.
@@ -25,12 +32,14 @@ xdecouple_3 vbd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four give 7.3 pF, 9 o
 xdecouple_4 vbd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four give 7.3 pF, 9 ohm at 2.44 GHz for the common mode
 
 * Neutralize Cgd
-xneutral_p outn gate_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 23 fF, equal to Cgd because the model has no gate resistance
-xneutral_n outp gate_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 23 fF, equal to Cgd because the model has no gate resistance
+* The drawn block adds about 4.3 fF of wiring from each gate to its own drain and 1.5 fF across, so each capacitor is 2.9 fF above the 22.5 fF that neutralized the schematic.
+xneutral_p outn gate_p sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 $ 25.3 fF, gives the extracted driver the differential S12 at 2.44 GHz that 22.5 fF gave the schematic
+xneutral_n outp gate_n sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 $ 25.3 fF, gives the extracted driver the differential S12 at 2.44 GHz that 22.5 fF gave the schematic
 
 * Set the gain
 * Each shunt returns to vdd rather than across the pair, so that it also damps the common mode that the neutralization feeds back.
-xshunt_p outp vdd vss sky130_fd_pr__res_high_po w=1 l=14 $ 5.0 kohm, sets the chain gain near 19.5 dB at tt and keeps 15 dB at ff, 85 C, 3.0 V with low passives
-xshunt_n outn vdd vss sky130_fd_pr__res_high_po w=1 l=14 $ 5.0 kohm, sets the chain gain near 19.5 dB at tt and keeps 15 dB at ff, 85 C, 3.0 V with low passives
+* The drawn block adds about 30 fF to each drain, which the tank absorbs at 7.2 nH instead of 7.9 nH with less parallel resistance at Q = 10. 9.3 kohm in place of 4.8 kohm gives the band gain back.
+xshunt_p outp vdd vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.3 kohm, keeps 15.4 dB of band gain at ff, 85 C, 3.0 V with low passives on the extracted driver, as 4.8 kohm did on the schematic
+xshunt_n outn vdd vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.3 kohm, keeps 15.4 dB of band gain at ff, 85 C, 3.0 V with low passives on the extracted driver, as 4.8 kohm did on the schematic
 
 .ends driver
