@@ -42,6 +42,58 @@ same 1.5 mA a side, which gives 8 mS, with its 1/20 replica, its
 neutralization and a mirror ratio of 5 to match, and the tank is 7.9 nH. The
 band gain is 19.1 dB at tt and 17.7 dB at ss_hot_high on the extraction.
 
+The kit characterises res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and
+the 5 kohm shunts were drawn at 1 um. They are now 1.41 um wide. At 20.2 um
+long they gave the 4.82 kohm that w=1 l=14 gave, and the next note raised them.
+
+Magic's MIM generator stops at 30 um, so each 4.1 pF input capacitor is four
+units of 22.44 um. The first draw of ``layout/driver.tcl`` failed Magic's
+rules twice. The two inner vbd decoupling cells overlapped on the centre line,
+where their bottom plate contacts met, and the gate strap below each device was
+6 um wide and so needed 0.28 um to the drain and source strips. The inner cells
+now sit 0.24 um off the centre line and the strap is 2 um wide.
+
+On the first extraction, with each neutralization capacitor at 3.2 um
+(22.5 fF), the driver was under-neutralized. Its differential S12 at 2.44 GHz
+was -49.8 dB against -66.8 dB on the schematic at 3.2 um, and its
+differential k was 48 against 334 (``driver_stability`` at tt, 4.8 kohm
+shunts). The drawn block adds 4.3 fF of wiring
+from each gate to its own drain and 1.5 fF from each gate to the other drain.
+A sweep of the capacitor on the extracted netlist put the null near 3.45 um.
+The capacitors are now 3.41 um (25.3 fF), which gives -69.0 dB and a
+differential k of 417 on the extraction, on the same side of the null as
+the schematic.
+
+The extracted driver then detuned the chain. Each drain gained about 30 fF,
+and the 7.9 nH tank peaked at 2.345 GHz instead of 2.405 GHz. With 3.41 um
+capacitors and 4.8 kohm shunts the band gain at tt fell from 19.43 dB on the
+schematic to 18.31 dB on the extraction, and at ff, 85 C, 3.0 V with low
+passives it read 14.52 dB against 15.38 dB on the schematic of revision
+453525e (``signoff sim signoff/daesp.toml sparams``, the driver's layout key
+added for the extracted runs). A 7.25 nH tank re-centred the chain at tt but
+gave only 14.97 dB at that crossing, because the smaller inductor has less
+parallel resistance at Q = 10. Each shunt is now 9.3 kohm (1.41 um by 40 um)
+in place of 4.8 kohm. With a 7.2 nH tank of 11.04 ohm the extracted chain
+peaks at 2.440 GHz at tt and gives 19.87 dB there and 15.39 dB at that
+crossing. ``spice/driver_load.spice`` still holds 7.9 nH, and with it the
+extracted driver gives 14.90 dB at the crossing, so the tank must change when
+the chain takes the driver's extraction. The larger shunt moved the driver's
+lowest k from 2.38 to 2.27 (ss_cold_high, extracted, 7.9 nH tank).
+
+The planted fault ``cneu_same_side`` returns each neutralization capacitor to
+its own drain. k_driver cannot catch it. The differential mode then has the
+common mode's feedback, and the lower k of the two modes stays at 3.07 at tt,
+2.28 at ss_cold_high and 2.93 at ff_cold_low (re-extracted fault). One
+capacitor left out gave 3.01 at worst and both left out 4.43, because
+neutralization feeds the common mode back and its loss raises the common-mode
+k. k fell below 1 only with each capacitor drawn at 10 um, about 200 fF, where
+it read 0.98 at ss_cold_high (capacitors edited in the extracted netlist). The
+100 ohm gate feeds damp that loop, and a tenfold feed length
+(``feed_length_slip``) takes k to 0.52 at ss_cold_high, so that is the slip
+that k_driver guards. The neutralization check's lower bound,
+``cneu_present``, finds no capacitance from either gate to the other drain
+under ``cneu_same_side``.
+
 Power stage
 -----------
 
