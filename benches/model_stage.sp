@@ -17,15 +17,15 @@ Vrange rangesource 0 1.8
 Rrange rangesource range 1k
 
 * Drive like the driver does
-* Each side is fed through the driver's output resistance, about 2.5 kohm,
-* into the real driver tank with the driver's drain capacitance of about
-* 0.1 pF. The generator rides on the supply as the driver's drains do.
+* Each side is fed through the driver's output resistance, about 3.3 kohm,
+* into the real driver tank with the extracted driver's drain capacitance of
+* about 0.13 pF. The generator rides on the supply as the driver's drains do.
 Bgenerator_p generator_p 0 V = v(rest) + 0.5*v(envelope)*sin(2*3.14159265358979*f0*time)
 Bgenerator_n generator_n 0 V = v(rest) - 0.5*v(envelope)*sin(2*3.14159265358979*f0*time)
-Rsource_p generator_p drvp 2.5k
-Rsource_n generator_n drvn 2.5k
-Cdriver_p drvp 0 0.1p
-Cdriver_n drvn 0 0.1p
+Rsource_p generator_p drvp 3.3k
+Rsource_n generator_n drvn 3.3k
+Cdriver_p drvp 0 0.13p
+Cdriver_n drvn 0 0.13p
 Xtank drvp drvn rest driver_load
 
 * Bias

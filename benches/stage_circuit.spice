@@ -16,17 +16,17 @@ Vrange rangesource 0 1.8
 Rrange rangesource range 1k
 
 * Drive like the driver does
-* Each side is fed through the driver's output resistance, about 2.5 kohm
-* (its 5.0 kohm shunt beside the device's own 5.2 kohm at tt), into the real
-* driver tank with the driver's own drain capacitance of about 0.1 pF. The
-* generator rides on VDD as the driver's drains do, and v(envelope) is its
-* differential open-circuit peak, so the source resistance is 5 kohm.
+* Each side is fed through the driver's output resistance, about 3.3 kohm
+* (its 9.3 kohm shunt beside the device's own 5.2 kohm at tt), into the real
+* driver tank with the extracted driver's drain capacitance of about 0.13 pF.
+* The generator rides on VDD as the driver's drains do, and v(envelope) is its
+* differential open-circuit peak, so the source resistance is 6.6 kohm.
 Bgenerator_p generator_p 0 V = v(vdd) + 0.5*v(envelope)*sin(2*3.14159265358979*f0*time)
 Bgenerator_n generator_n 0 V = v(vdd) - 0.5*v(envelope)*sin(2*3.14159265358979*f0*time)
-Rsource_p generator_p drive_p 2.5k
-Rsource_n generator_n drive_n 2.5k
-Cdriver_p drive_p 0 0.1p
-Cdriver_n drive_n 0 0.1p
+Rsource_p generator_p drive_p 3.3k
+Rsource_n generator_n drive_n 3.3k
+Cdriver_p drive_p 0 0.13p
+Cdriver_n drive_n 0 0.13p
 Xtank drive_p drive_n vdd driver_load
 
 * Bias from the project's own blocks

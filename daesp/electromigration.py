@@ -14,7 +14,7 @@ from daesp.waveform import MeasurementError, column, mean, read_wrdata
 
 DECK = "benches/electromigration.sp"
 DATA = "currents.txt"
-SOURCE_OHM = 5000.0
+SOURCE_OHM = 6600.0
 SIDES = {"p": "outp", "n": "outn"}
 TERMINALS = ("drain", "source")
 

@@ -262,6 +262,15 @@ The stage bench's first sweep started 20 dB too low behind its 6 kohm source
 and ended with the stage compressed 0 dB. It now starts at 0 dBm of 50 ohm
 equivalent drive.
 
+With the tank retuned to 7.2 nH for the drawn driver, the stage bench still
+drove the stage through the old driver's 2.5 kohm and 0.1 pF, and the stage
+alone read 2.007 V of peak Vds at ss_cold_high and 3.6 V, above the 2.0 V
+row. The drawn driver's 9.3 kohm shunts beside the device's own 5.2 kohm give
+about 3.3 kohm, and its extraction adds about 30 fF to each drain. The stage
+bench and the model's stage block now drive through 3.3 kohm and 0.13 pF, and
+the row reads 1.988 V there (``signoff sim signoff/power_stage.toml stage
+--corner ss_cold_high``).
+
 The first electromigration check put each finger strap's whole current
 through its narrowest metal1 section and read 1.12 of the LEF's 2.8 mA/um
 average at tt, 3.6 V, 85 C and the stage's own P1dB (26.2 mA average a side,
