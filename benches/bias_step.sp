@@ -21,7 +21,11 @@ vdivider_supply divider_supply 0 pwl(0 0 2u {vdd})
 Xdivider divider_supply vg2 vg3 vg4 0 bias_divider
 
 * Instance the bias generator
-Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
+Xbias iref range vg2 vb1 vbd vdd 0 stack_sense driver_sense bias_generator
+
+* Return both replica sources through sources of their own
+vstack_sense stack_sense 0 0
+vdriver_sense driver_sense 0 0
 
 * Load vb1 with the power stage
 * The stage's inputs sit on an AC ground, as behind the driver's tank, and
@@ -42,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 * Keep the probed nodes and the two replica currents
 save v(vb1) v(vbd) v(iref) v(range) v(vg2) v(drain_p) i(vsupply) i(vstack)
-save @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id]
+save i(vstack_sense) i(vdriver_sense)
 echo "bias_step: running 20 us of transient"
 tran 0.5n 20u 0 0.5n
 echo "bias_step: transient done, measuring"
@@ -71,10 +75,10 @@ meas tran vb1_low avg v(vb1) from=4.5u to=5u > /dev/null
 meas tran vb1_high avg v(vb1) from=12.5u to=13u > /dev/null
 meas tran vbd_low avg v(vbd) from=4.5u to=5u > /dev/null
 meas tran vbd_high avg v(vbd) from=12.5u to=13u > /dev/null
-meas tran stack_replica_low avg @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=4.5u to=5u > /dev/null
-meas tran stack_replica_high avg @m.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=12.5u to=13u > /dev/null
-meas tran driver_replica_low avg @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id] from=4.5u to=5u > /dev/null
-meas tran driver_replica_high avg @m.xbias.xreplica_driver.msky130_fd_pr__nfet_g5v0d10v5[id] from=12.5u to=13u > /dev/null
+meas tran stack_replica_low avg i(vstack_sense) from=4.5u to=5u > /dev/null
+meas tran stack_replica_high avg i(vstack_sense) from=12.5u to=13u > /dev/null
+meas tran driver_replica_low avg i(vdriver_sense) from=4.5u to=5u > /dev/null
+meas tran driver_replica_high avg i(vdriver_sense) from=12.5u to=13u > /dev/null
 meas tran supply_low avg i(vsupply) from=4.5u to=5u > /dev/null
 meas tran supply_high avg i(vsupply) from=12.5u to=13u > /dev/null
 meas tran stack_low avg i(vstack) from=4.5u to=5u > /dev/null

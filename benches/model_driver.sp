@@ -29,7 +29,7 @@ Xwires drvp drvn stack_p stack_n vb1 vbd vg2 vg3 vg4 0 wires
 
 * Bias
 Xdivider vdd vg2 vg3 vg4 0 bias_divider
-Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
+Xbias iref range vg2 vb1 vbd vdd 0 0 0 bias_generator
 
 * Load with the stage's input
 * The stage's drains are held at the supply, so its output does not swing

@@ -30,7 +30,7 @@ Xtank drvp drvn rest driver_load
 
 * Bias
 Xdivider rest vg2 vg3 vg4 0 bias_divider
-Xbias iref range vg2 vb1 vbd rest 0 bias_generator
+Xbias iref range vg2 vb1 vbd rest 0 0 0 bias_generator
 
 * Stage into the output network and 50 ohm
 Xstage drvp drvn rfout_p rfout_n vb1 vg2 vg3 vg4 0

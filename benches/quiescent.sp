@@ -19,15 +19,19 @@ Rrange rangesource range 1k
 * Amplifier idle into its networks and load
 Rsource rfin 0 50
 Xinput rfin rfin_p rfin_n input_network
-Xdut rfin_p rfin_n rfout_p rfout_n vdd 0 iref range daesp
+Xdut rfin_p rfin_n rfout_p rfout_n vdd 0 iref range stack_sense driver_sense daesp_core
 Vstack vdd feed 0
 Xfeed rfout_p rfout_n feed output_feed
 Xoutput rfout_p rfout_n rfout output_network
 Rload rfout 0 50
 
+* Return both replica sources through sources of their own
+Vstack_sense stack_sense 0 0
+Vdriver_sense driver_sense 0 0
+
 .control
 set num_threads=1
-save i(Vdd) i(Vstack) @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id]
+save i(Vdd) i(Vstack) i(Vstack_sense)
 tran 1n 4u
 
 * Average the supply over the last 200 ns of each state
@@ -38,10 +42,10 @@ meas tran stack_low_a avg i(Vstack) from=1.8u to=2.0u
 meas tran stack_high_a avg i(Vstack) from=2.8u to=3.0u
 meas tran stack_3v0_a avg i(Vstack) from=3.3u to=3.5u
 meas tran stack_3v6_a avg i(Vstack) from=3.8u to=4.0u
-meas tran replica_low_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=1.8u to=2.0u
-meas tran replica_high_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=2.8u to=3.0u
-meas tran replica_3v0_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=3.3u to=3.5u
-meas tran replica_3v6_a avg @m.xdut.xbias.xreplica_m1.msky130_fd_pr__nfet_01v8[id] from=3.8u to=4.0u
+meas tran replica_low_a avg i(Vstack_sense) from=1.8u to=2.0u
+meas tran replica_high_a avg i(Vstack_sense) from=2.8u to=3.0u
+meas tran replica_3v0_a avg i(Vstack_sense) from=3.3u to=3.5u
+meas tran replica_3v6_a avg i(Vstack_sense) from=3.8u to=4.0u
 if length(idle_low_a) < 1 or length(idle_high_a) < 1
   let failed = 1
 end
@@ -70,13 +74,14 @@ echo "idle_high_ma = $&idle_high_ma"
 echo "stack_3v0_ma = $&stack_3v0_ma"
 echo "stack_3v6_ma = $&stack_3v6_ma"
 
-* Compare the stack with 128 times the M1 replica
-* Both sides together carry 128 replica widths, in each range at the corner
-* supply and in the high range at 3.0 V and 3.6 V.
-let ratio_low = stack_low_a/(128*replica_low_a)
-let ratio_high = stack_high_a/(128*replica_high_a)
-let ratio_3v0 = stack_3v0_a/(128*replica_3v0_a)
-let ratio_3v6 = stack_3v6_a/(128*replica_3v6_a)
+* Compare the stack with 32 times the M1 replica
+* The replica is four of M1's 128 fingers, so both sides together carry 32
+* replica widths, in each range at the corner supply and in the high range at
+* 3.0 V and 3.6 V.
+let ratio_low = stack_low_a/(32*replica_low_a)
+let ratio_high = stack_high_a/(32*replica_high_a)
+let ratio_3v0 = stack_3v0_a/(32*replica_3v0_a)
+let ratio_3v6 = stack_3v6_a/(32*replica_3v6_a)
 echo "stack_replica_ratio_low = $&ratio_low"
 echo "stack_replica_ratio_high = $&ratio_high"
 echo "stack_replica_ratio_3v0 = $&ratio_3v0"

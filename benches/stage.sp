@@ -39,7 +39,7 @@ Xtank drive_p drive_n vdd driver_load
 
 * Bias from the project's own blocks
 Xdivider vdd vg2 vg3 vg4 0 bias_divider
-Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
+Xbias iref range vg2 vb1 vbd vdd 0 0 0 bias_generator
 
 * Stage into the output network and 50 ohm
 Xdut drive_p drive_n rfout_p rfout_n vb1 vg2 vg3 vg4 0 stage_with_wells
