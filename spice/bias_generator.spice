@@ -25,15 +25,18 @@ xdriver_switch driver_switch range vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 n
 xdriver_leg_cascode driver_cascode_gate iref driver_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ two units, 2 uA/um in the high range, keeps the legs below 1 V
 
 * Hold RANGE low when it floats
-* Eight equal units in series make about 318 kohm, 6 uA at 1.98 V.
-xrange_pulldown1 range range_pulldown1 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown2 range_pulldown1 range_pulldown2 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown3 range_pulldown2 range_pulldown3 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown4 range_pulldown3 range_pulldown4 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown5 range_pulldown4 range_pulldown5 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown6 range_pulldown5 range_pulldown6 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown7 range_pulldown6 range_pulldown7 vss sky130_fd_pr__res_high_po w=0.35 l=39.9
-xrange_pulldown8 range_pulldown7 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.9
+* Eleven equal units in series make about 318 kohm, 6 uA at 1.98 V.
+xrange_pulldown1 range range_pulldown1 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown2 range_pulldown1 range_pulldown2 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown3 range_pulldown2 range_pulldown3 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown4 range_pulldown3 range_pulldown4 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown5 range_pulldown4 range_pulldown5 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown6 range_pulldown5 range_pulldown6 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown7 range_pulldown6 range_pulldown7 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown8 range_pulldown7 range_pulldown8 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown9 range_pulldown8 range_pulldown9 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown10 range_pulldown9 range_pulldown10 vss sky130_fd_pr__res_high_po w=0.35 l=28.73
+xrange_pulldown11 range_pulldown10 vss vss sky130_fd_pr__res_high_po w=0.35 l=28.73
 
 * Mirror the stack current by 14
 * The stack runs in deep class AB, 3.4 mA a side high and 2.2 mA low, because at 6 mA a side its gain falls steadily from the first level and P1dB came out 4 dB lower.
@@ -68,7 +71,8 @@ xvb1_clamp vss replica_source vb1 vb1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf
 * A 100 ns ramp lifts power_on to 1.6 to 2.3 V, and it stays above 0.5 V until 80 to 180 ns after the ramp. A 1 us ramp lifts it only to 0.4 V.
 * That keeps the follower off and vb1 near ground until the divider's decoupled taps have followed VDD, because a stack that turns on earlier puts VDD less a lagging vg4 across M4.
 xpower_on_capacitor vdd power_on sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF in the kit's largest MIM, 100 ns with the resistor, twice the vg4 filter
-xpower_on_resistor power_on vss vss sky130_fd_pr__res_high_po w=0.35 l=54.3  $ 55 kohm, carries no DC current
+xpower_on_resistor1 power_on power_on_middle vss sky130_fd_pr__res_high_po w=0.35 l=26.65  $ two units make 54 kohm, which carries no DC current
+xpower_on_resistor2 power_on_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=26.65
 xpower_on_vb1 vb1 power_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ thick oxide for a pulse up to VDD, two 5 um units sink the 200 uA coupled in
 xpower_on_loop replica_drain power_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ thick oxide, four 5 um units outpull the 210 uA mirror output
 
