@@ -142,6 +142,61 @@ the schematic stage with estimated wire loads. A 30 ns ramp, faster than the
 operating conditions allow, still takes M4's gate to drain to 2.35 to 2.64 V
 because vg4 lags its 5 pF decoupling.
 
+The quiescent and bias step benches read the M1 and driver replica currents
+as device probes (``@m.xdut.xbias.xreplica_m1...[id]``). Those vectors are gone
+once the bias generator is extracted, because signoff renumbers its devices
+and the merged netlist names each device after its first finger. The bias
+generator now returns both replica sources through the ports stack_sense and
+driver_sense, and each bench reads the current in a zero-volt source on the
+port. The top level ``daesp`` ties both ports to vss. ``daesp_core`` brings
+them out for the quiescent bench, and ``daesp`` repeats its lines instead of
+instancing it, so that every bench still reaches ``xdut.vb1`` and
+``xdut.node1_p``.
+
+With the one-finger, minimum-length M1 replica the stack current over 128
+times the replica current spread from 0.82 to 1.20 over 20 mismatch samples,
+and from 0.82 to 1.32 (sigma 0.088) over 100, beyond the 1.25 limit
+(``signoff sim signoff/daesp.toml quiescent --corner tt --samples 100``,
+schematic bias generator, extracted stage, revision 453525e). The 0.75 um2
+replica's threshold mismatch set it. The M1 and M2 replicas are now four
+fingers each, 1/16 of one side's M1, and the stack mirror gives 14 times the
+stack leg current, so the replica runs at M1's current density. Over 100
+samples with the bias generator and the stage extracted (revision 6a722c4)
+the ratio (now over
+32 times the replica) spans 0.90 to 1.12 (sigma 0.040) in the low range and
+0.91 to 1.11 (sigma 0.036) in the high range, and the low-range idle current
+6.06 to 7.32 mA. The bias generator draws 323 uA in the high range at tt
+instead of 167 uA, 23 uA over the architecture's budget, and 220 uA in the
+low range.
+
+The first cut scaled the compensation capacitor with the replica to 4 pF. It
+put the loop's crossover back at 28 to 49 MHz (tt and ss_hot_high) and gave
+1.6 to 2.0 % of vb1 overshoot at tt, against 0.4 % with the 1 pF kept
+(``bias_step``, schematic bias generator). With four times the replica's gm,
+1 pF puts the crossover at 100 to 280 MHz with 82 to 87 degrees of phase
+margin at tt, ss_cold_high, ss_hot_high and ff_cold_low in both ranges
+(schematic, loop broken at the follower gate by an AC source, run outside
+signoff). Such a run needs signoff's start-up file through
+SPICE_USERINIT_DIR. Without its ``ngbehavior=hsa`` ngspice stops on the
+thick-oxide devices with "Pclm is not positive".
+
+The first drawing had 1884 errors in Magic's rules. PMOS and NMOS diffusions
+lay more than 15 um from a tap (LU.3, LU.2), and metal1 ended flush with its
+via1 (via.5a). Tap strips now run between the NMOS rows and across the
+middle of the PMOS n-well, and each metal1 run passes its via by 0.05 um.
+
+The well tie check's capacitance ratios could not tell the replica's ring on
+vss. With the ring tied to vss (``tests/faults/replica_ring_on_vss.patch``),
+the extraction still held 1.80 times the p-well's 4.5 fF area capacitance
+between replica_source and replica_drain, and 6.2 times the deep n-well's
+10.1 fF between replica_drain and vss. The replica's wells are small, and
+its interdigitated straps and the wiring of replica_drain hold several times
+their area capacitance. The check now traces each drawn well to its labelled
+metal3 net in the GDS with KLayout, and the bias generator's row counts the
+replica's wells off their net. The ratios, 3.09 and 7.44 on the correct
+layout, are still printed. In the trace, joining two layers does not join the
+touching shapes of one layer, so every layer is also joined to itself.
+
 Layout and extraction
 ---------------------
 
