@@ -3,9 +3,10 @@
 # Every transistor is drawn as a row of generated units. A row takes its
 # source and drain nets down to metal2 tracks below it and its gate nets up to
 # tracks above it, and every track runs left to its net's metal3 spine in the
-# channel at x = 0 to 26. The capacitors and resistors sit left of the channel
-# and reach the spines in metal4. Matched rows are mirror images about their
-# centre, so each device's units share one centroid, with a dummy at each end.
+# channel at x = 0 to 26. The resistors and capacitors sit right of the
+# replica and the thick row and reach the spines in metal4 stubs over the
+# rows. Matched rows are mirror images about their centre, so each device's
+# units share one centroid, with a dummy at each end.
 
 drc off
 units internal
@@ -13,7 +14,6 @@ snap internal
 load bias_generator -force
 
 # Set the channel, one spine a net, 1 um apart
-# The nets that the passives reach come first, with vss at the left edge.
 set spine_nets {vss vdd range power_on replica_drain vbd stack_mirror_gate stack_cascode_gate
     driver_mirror_gate driver_cascode_gate iref reference_gate stack_leg driver_leg stack_switch
     driver_switch vb1 vg2 replica_source stack_sense driver_sense stack_diode_middle
@@ -187,10 +187,8 @@ proc tap_strip {x1 x2 y} {
 # Draw the clamp in an n-well of its own on vb1
 puts "Drawing the vb1 clamp"
 set bottom 2.0
-set units {}
-foreach side {0 1 0 1} {
-    lappend units [expr {$side ? {5 0.35 replica_source vss vb1} : {5 0.35 replica_source vb1 vss}}]
-}
+set units {{5 0.35 replica_source vb1 vss} {5 0.35 replica_source vss vb1}
+    {5 0.35 replica_source vb1 vss} {5 0.35 replica_source vss vb1}}
 lassign [unit_row clamp pfet_01v8_lvt $units $row_x [expr {$bottom + 1.0}] 0 {replica_source} {vss vb1}] top clamp_end
 set well_left [expr {$row_x - 1.0}]
 set well_right [expr {$clamp_end + 0.5}]
@@ -198,7 +196,9 @@ rect nwell [expr {$well_left - 0.6}] [expr {$bottom - 0.6}] [expr {$well_right +
 ring nsubdiff $well_left $bottom $well_right $top 0.5
 ring nsubdiffcont $well_left $bottom $well_right $top 0.17
 ring locali $well_left $bottom $well_right $top 0.33
-tie $well_left [expr {[lindex [dict get $spine_span vb1] end]}]
+
+# Tie the ring to vb1 where the clamp's vb1 track crosses it
+tie $well_left [lindex [dict get $spine_span vb1] end]
 set clamp_top [expr {$top + 0.6}]
 
 # Draw the replica of M1 and M2
