@@ -32,7 +32,7 @@ Rstack_n stack stack_n 0.1
 
 * Bias
 Xdivider vdd vg2 vg3 vg4 0 bias_divider
-Xbias iref range vg2 vb1 vbd vdd 0 bias_generator
+Xbias iref range vg2 vb1 vbd vdd 0 0 0 bias_generator
 
 * Read the drains behind fixture DC blocks
 Cblock_p drvp port3 100p
