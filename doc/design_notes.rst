@@ -75,9 +75,8 @@ gave only 14.97 dB at that crossing, because the smaller inductor has less
 parallel resistance at Q = 10. Each shunt is now 9.3 kohm (1.41 um by 40 um)
 in place of 4.8 kohm. With a 7.2 nH tank of 11.04 ohm the extracted chain
 peaks at 2.440 GHz at tt and gives 19.87 dB there and 15.39 dB at that
-crossing. ``spice/driver_load.spice`` still holds 7.9 nH, and with it the
-extracted driver gives 14.90 dB at the crossing, so the tank must change when
-the chain takes the driver's extraction. The larger shunt moved the driver's
+crossing, and the tank is now 7.2 nH. With the 7.9 nH tank the extracted
+driver gave 14.90 dB at the crossing. The larger shunt moved the driver's
 lowest k from 2.38 to 2.27 (ss_cold_high, extracted, 7.9 nH tank).
 
 The planted fault ``cneu_same_side`` returns each neutralization capacitor to
