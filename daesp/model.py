@@ -157,7 +157,17 @@ class Amplifier:
         low = self.blocks[0].lowest
         if not inside(low):
             raise MeasurementError("the first level already drives a block beyond its run")
-        return brentq(lambda peak: 0.5 if inside(peak) else -0.5, low, top, xtol=1e-6 * top)
+
+        # Bisect, keeping the end that stays inside
+        # A root finder on this step may return a point just beyond the edge.
+        high = top
+        while high - low > 1e-6 * top:
+            middle = 0.5 * (low + high)
+            if inside(middle):
+                low = middle
+            else:
+                high = middle
+        return low
 
     def sweep(self, points=MODEL_POINTS):
         """Single-tone sweep from the first block's lowest level.

@@ -178,3 +178,17 @@ def test_bench_without_corner_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasurementError):
         model_bench.measure(tmp_path)
+
+
+def test_sweep_stops_inside_a_shorter_run():
+    print("cascading a driver into stage runs that end inside the driver's range")
+    amplitude = np.geomspace(1e-4, 0.2, 40)
+    driver = BlockCurve("driver", amplitude, np.full_like(amplitude, 10.0), np.full_like(amplitude, 0.01))
+    for top in np.linspace(0.5, 1.9, 15):
+        run = np.geomspace(1e-3, top, 40)
+        stage = BlockCurve("stage", run, 4.0 - run ** 2, np.full_like(run, 0.01))
+        amplifier = Amplifier([Block(driver), Block(stage)])
+        # The stage's run ends where the driver's gain of 10 reaches it
+        assert amplifier.highest_generator() == pytest.approx(top / 10.0, rel=1e-5)
+        assert amplifier.highest_generator() * 10.0 <= top
+        amplifier.sweep()
