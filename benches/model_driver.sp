@@ -31,14 +31,16 @@ Xwires drvp drvn stack_p stack_n vb1 vbd vg2 vg3 vg4 0 wires
 Xdivider vdd vg2 vg3 vg4 0 bias_divider
 Xbias iref range vg2 vb1 vbd vdd 0 0 0 bias_generator
 
-* Load with the stage's input
-* The stage's drains are held at the supply, so its output does not swing
-* and the driver sees the stage's input alone.
+* Load with the stage as it runs in the chain
+* The stage's drains are fed from their own supply through the output feed
+* into the output network and 50 ohm, so the stage's input sees its real
+* drain swing while the driver's supply counts the driver alone.
 Xstage drvp drvn stack_p stack_n vb1 vg2 vg3 vg4 0
 + node1_p node2_p node3_p node1_n node2_n node3_n power_stage
 Xwells node1_p node2_p node3_p stack_p node1_n node2_n node3_n stack_n 0 well_junctions
-Rstack_p stack stack_p 0.1
-Rstack_n stack stack_n 0.1
+Xfeed stack_p stack_n stack output_feed
+Xoutput stack_p stack_n rfout output_network
+Rload rfout 0 50
 
 .control
 set num_threads=1

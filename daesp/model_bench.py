@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -142,7 +143,11 @@ def measure(folder):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
-    data = {name: read_wrdata(simulate(name, folder, header, netlist)) for name in RUNS}
+
+    # Run the three decks side by side, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        paths = {name: pool.submit(simulate, name, folder, header, netlist) for name in RUNS}
+        data = {name: read_wrdata(path.result()) for name, path in paths.items()}
 
     # Fit and cascade the blocks
     print("model_bench: fitting the driver and stage curves", file=sys.stderr, flush=True)

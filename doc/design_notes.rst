@@ -75,8 +75,23 @@ gave only 14.97 dB at that crossing, because the smaller inductor has less
 parallel resistance at Q = 10. Each shunt is now 9.3 kohm (1.41 um by 40 um)
 in place of 4.8 kohm. With a 7.2 nH tank of 11.04 ohm the extracted chain
 peaks at 2.440 GHz at tt and gives 19.87 dB there and 15.39 dB at that
-crossing, and the tank is now 7.2 nH. With the 7.9 nH tank the extracted
-driver gave 14.90 dB at the crossing. The larger shunt moved the driver's
+crossing. With the 7.9 nH tank the extracted driver gave 14.90 dB at the
+crossing.
+
+The first whole run with all four blocks extracted and the 7.2 nH tank
+(revision 6769f98) missed PAE at ff, 85 C, 3.0 V with low passives, 19.99 %
+against 20.74 % before the driver was drawn, and P1dB there fell from 13.60
+to 13.21 dBm. The gain curves had the same shape, but the chain now expanded
+by only 0.2 dB before it compressed, against 0.64 dB. P1dB is counted from
+the gain at the lowest level, so less expansion brings it in. With the tank
+peaked at 2.44 GHz at small signal, the peak moves above the carrier as M1's
+Miller capacitance leaves the stage input with drive. The old tank peaked
+below the carrier and moved onto it. The tank is now 7.35 nH, which peaks
+the chain near 2.415 GHz at tt, and gave 13.43 dBm and 20.45 % at that
+crossing, with a band gain of 15.80 dB there and 17.97 dB at ss_hot_high
+(``signoff sim signoff/daesp.toml power_high`` and ``sparams`` at
+ff_cold_low with ``--at temp=85 --at vdd=3.0``). 7.5 nH gave 20.83 % but
+17.68 dB at ss_hot_high. The larger shunt moved the driver's
 lowest k from 2.38 to 2.27 (ss_cold_high, extracted, 7.9 nH tank).
 
 The planted fault ``cneu_same_side`` returns each neutralization capacitor to
@@ -358,6 +373,25 @@ size left 12.7 dBm on transistors at ss_hot_high, and taking all of them to
 C2's size raised P1dB to 15.5 dBm (merged netlist with its capacitors edited,
 one power_high sweep each). Leaving C4 out gave 9.3 dBm there, and it became
 the fault. The swap stays as a listed miss.
+
+With the driver drawn (9.3 kohm shunts, 7.2 nH tank) the model read 0.86 dB
+below the transistors at ff_cold_low, outside the 0.5 dB row, and 0.56 dB
+below with the 7.35 nH tank. The driver block loaded the stage with its
+drains held at the supply, so M1 drove no real drain swing and the stage's
+input kept less Miller capacitance than in the chain. The drawn driver's
+output resistance is about a third higher than the schematic's, so that
+difference now moved the driver's curve more. The driver block now loads
+the stage as the chain does, its drains fed from a supply of their own
+through the output feed into the output network and 50 ohm, and the driver's
+supply still counts the driver and the bias alone. The model then read
++0.05 dB at ff_cold_low and +0.09 dB at tt (``signoff sim signoff/daesp.toml
+model``, 7.35 nH tank).
+
+Two runs of the planted model faults, and one with a 7.5 nH tank, stopped
+with "input 4.927 V lies beyond the block run's highest level 4.927 V". The
+model found its highest generator level with a root finder on a step
+function, which could return a point just beyond the stage block's last
+level. A bisection that keeps the inside end replaced it.
 
 Linearity at back-off
 ---------------------
