@@ -18,11 +18,13 @@ split MIM capacitors so that the four devices share the drain swing.
                            (lumped L)   |        |  +--- bias_divider <+-- VDD
     IREF, RANGE ---------------> bias_generator -+
 
-Every transistor figure on this page is from the whole sign-off runs of
-revision 6bbb373, on the extracted power stage with the schematics of the
-driver, the divider and the bias generator and the estimated wire loads
-between the blocks. The model's figures come from the model bench of the same
-runs, whose block runs simulate the same netlists.
+All four blocks are drawn in Magic and extracted. Every transistor figure on
+this page is from the whole sign-off runs of revision 57e8595, on the
+extractions of the driver, the power stage, the divider and the bias
+generator, each with its fingers merged, and the estimated wire loads between
+the blocks, which stand for the routing until the top level is drawn. The
+model's figures come from the model bench of the same runs, whose block runs
+simulate the same netlists.
 
 Ports
 -----
@@ -59,11 +61,27 @@ You select the range with the static RANGE pin. At 1.2 V or more the high
 range is on, with the stack idling at about 3.4 mA a side and the driver at
 about 1.5 mA a side. At 0.4 V or less, or with the pin open, the low range
 idles at about 2.3 mA a side in the stack and 0.8 mA a side in the driver.
-The bias generator needs the 20 uA reference current at IREF. Without it every
+The bias generator draws about 0.32 mA in the high range and 0.22 mA in the
+low range. It needs the 20 uA reference current at IREF. Without it every
 mirror is off and the stack draws only leakage.
 
 Both ranges run the stack in deep class AB, so the supply current rises with
-drive. At high-range P1dB at typical the amplifier draws about 45 mA.
+drive. At P1dB at typical the amplifier draws about 46 mA in the high range
+and 51 mA in the low range.
+
+Choosing a range
+----------------
+
+Use the high range for its gain and the low range to save current at low
+and moderate output. The low range idles 3.6 mA lower and draws about 2.5 mA
+less at 0 dBm of output, with about 4 dB less gain. Both ranges reach about
+the same P1dB (16.4 and 16.8 dBm at typical), because the stack saturates at
+the same drain swing. The table
+gives gain, supply current and PAE at 0 and 10 dBm of output, at typical and
+as the span over the five corners, from the power_high and power_low sweeps
+of the whole run of revision 57e8595 (all four blocks extracted).
+
+.. include:: datasheet_points.rst
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +106,11 @@ The table below gives every row of the specification and of the project, with
 its limit, its value at typical (tt, 3.3 V, 27 C), its worst value over the
 five corners and the runs at their extra conditions, where that worst value
 was taken, and what was simulated. It comes from the whole
-``signoff run signoff/daesp.toml`` of revision 6bbb373. A row given at
-typical only is a mismatch row (20 samples at tt) or was run at typical alone.
-The model rows come from the ``model`` bench of the same run, whose model is
-fitted at each corner to block runs of the extracted stage.
+``signoff run signoff/daesp.toml`` of revision 57e8595, with all four
+blocks extracted. A row given at one corner only is a mismatch row (20
+samples, at tt or at ss_hot_high) or was run there alone. The model rows come
+from the ``model`` bench of the same run, whose model is fitted at each corner
+to block runs of the four extracted blocks.
 
 .. include:: datasheet_summary.rst
 
@@ -102,14 +121,14 @@ Curves at typical
 -----------------
 
 Gain and PAE against output power in both ranges, from the power_high and
-power_low runs at tt of the same whole run (extracted stage). The high range
+power_low runs at tt of the same whole run (all four blocks extracted). The high range
 expands its gain by about 1.6 dB before it compresses.
 
 .. image:: power_tt.png
 
 S21 from 0.1 to 10 GHz, Rollett k and Edwards-Sinsky mu in both ranges, from
-the sparams run at tt of the same whole run (extracted stage). k stays above
-300 and mu above 1 at every corner.
+the sparams run at tt of the same whole run (all four blocks extracted). k
+stays above 270 and mu above 1 at every corner.
 
 .. image:: sparams_tt.png
 
@@ -132,21 +151,23 @@ corner's models and the project's netlists.
      - Curve
    * - driver
      - 50 ohm generator through the input balun
-     - its tank, the wire estimates and the extracted stage's input, with the
-       stage's drains held at the supply
+     - its tank, the wire estimates and the extracted stage, whose drains run
+       into the output feed, network and 50 ohm from a supply of their own
      - drain voltage over the generator's open-circuit peak
    * - stage
-     - a generator behind the driver's 2.5 kohm a side, 0.1 pF and its tank
+     - a generator behind the driver's 3.3 kohm a side, 0.13 pF and its tank
      - the output feed, the output match and balun, 50 ohm
      - output voltage over the stage's input voltage
 
 Each curve is fitted as a memoryless polynomial of the input peak with complex
 coefficients, of the lowest order up to 12 that stays within 0.05 dB and
 0.5 degrees of the block run, or else of the order that comes closest. The
-stage curve needed order 12 at four corners, and at ss_cold_low and
-ss_cold_high it stays only within 0.058 and 0.067 dB. The model cascades the two curves at the stage's
-input node and finds its own P1dB from its own sweep. The bench also runs the
-transistor sweep of the whole chain, and prints the difference.
+driver curve needed order 12 at tt and ss_cold_high, and at ss_cold_high it
+stays only within 0.060 dB and 0.51 degrees. The model cascades the two
+curves at the stage's input node and finds its own P1dB from its own sweep.
+The bench also runs the transistor sweep of the whole chain, and prints the
+difference. The three runs of a corner run side by side, each ngspice on one
+thread.
 
 .. list-table::
    :header-rows: 1
@@ -156,31 +177,31 @@ transistor sweep of the whole chain, and prints the difference.
      - Model minus transistors (dB)
      - IMD3 at 6 dB back-off (dBc)
    * - tt
-     - 16.47
-     - +0.06
-     - -20.2
+     - 16.46
+     - +0.09
+     - -21.8
    * - ss_cold_low
-     - 14.74
-     - +0.17
-     - -20.9
+     - 14.76
+     - +0.14
+     - -22.6
    * - ss_cold_high
-     - 15.66
-     - +0.20
-     - -20.0
+     - 15.59
+     - +0.09
+     - -21.8
    * - ss_hot_high
-     - 14.64
-     - +0.16
-     - -20.6
+     - 14.59
+     - +0.09
+     - -22.1
    * - ff_cold_low
-     - 16.98
-     - -0.33
-     - -21.1
+     - 17.07
+     - +0.05
+     - -22.2
 
-The model agrees with the transistors within 0.5 dB at every corner, but only
-for the stack as designed. With C4 left out, the planted fault, the model
-reads 10.58 dBm at ss_hot_high against 7.82 dBm on transistors (the fault
-run of the same whole run), because the driver block's stage cannot swing its
-output.
+The model agrees with the transistors within 0.15 dB at every corner. Because
+the driver block loads the stage as the chain does, it also follows a
+mis-sized stack. With C4 left out, the planted fault, the model reads
+5.79 dBm at ss_cold_high against 5.97 dBm on transistors (the fault run of
+the same whole run).
 
 The figure below, from ``make model-sweeps`` at revision acf3fd9, sets the
 model's gain and output phase against the chain's transistor sweep at tt and
@@ -245,48 +266,107 @@ balun from a 240 ohm differential drain load to 50 ohm, behind 20 pF DC blocks.
 The VDD feed is a 6 nH choke to a decoupled centre tap on each drain, with
 0.3 pF of shunt capacitance on each drain.
 
-Power stage layout
-------------------
+Layout
+------
 
-The power stage is drawn by ``layout/power_stage.tcl`` in Magic from the
-kit's device generators, and ``scripts/layout_plot.py`` draws the picture
-below from its GDS. The two sides mirror about the centre line. Each side is a
-column of M1 (bottom) to M4, each device 64 fingers of 5 um, with M2 to M4 in
-deep n-wells of their own. The halves of C2 to C4 sit at both ends of each
-gate bus, and the gate feed resistors and the bias buses run outside the
-columns. A substrate ring on vss surrounds the core. The cell is about 230 um
-by 118 um (27261 um2).
+Each block is drawn by one Magic script in ``layout/`` from the kit's device
+generators, and ``scripts/layout_plot.py BLOCK`` draws its picture from the
+GDS. Every block is clean in Magic's rules and the kit's KLayout deck, matches
+its schematic in netgen, and is simulated from its extraction with the fingers
+merged (``make extracted``). The extraction is capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Area (um2)
+     - What the drawing holds
+   * - power_stage
+     - ``layout/power_stage.tcl``
+     - 27261
+     - mirrored columns of M1 to M4, M2 to M4 in deep n-wells of their own,
+       split gate capacitors at both ends of each gate bus
+   * - driver
+     - ``layout/driver.tcl``
+     - 22081
+     - mirrored halves, each neutralization capacitor beside its own gate and
+       routed across the centre line on a route equal to the other's
+   * - bias_divider
+     - ``layout/bias_divider.tcl``
+     - 10418
+     - R1 to R3 from one 0.69 by 1.56 um res_high_po unit, interleaved between
+       dummies, the foot diode beside the row, MIM units of 25 um
+   * - bias_generator
+     - ``layout/bias_generator.tcl``
+     - 14449
+     - common-centroid NMOS legs and PMOS pairs with dummies, the M2 replica
+       in its own deep n-well between the two halves of the M1 replica
 
 .. image:: power_stage_layout.png
 
-The source and drain sheets of each device are metal 3, 31.2 um wide, about
-1.3 mA per um at the 40 mA peak against the kit maintainers' estimate of
-1.5 mA per um. Each finger's own strap is only 0.26 um of metal 1 and metal 2,
-5 um long, for about 1.25 mA peak, above their estimate of 0.65 mA per um,
-because the 0.48 um finger pitch leaves no room. No electromigration check was
-run. The extraction is capacitance only, so the resistance of the 0.23 um
-metal 1 gate buses is not in any figure.
-
-The well junctions that Magic holds only as area capacitance are added by the
-cell ``well_junctions`` beside the stage, from the well sizes that the script
+The power stage's two sides mirror about the centre line. Each device is 64
+fingers of 5 um, and the gate feed resistors and the bias buses run outside
+the columns. A substrate ring on vss surrounds the core. The well junctions
+that Magic holds only as area capacitance are added by the cell
+``well_junctions`` beside the stage, from the well sizes that the script
 prints. You can use the stage's inner nodes node1_p to node3_n for that cell
 and for probing, and they carry no other load.
+
+Each device's source and drain sheets are metal 3, 31.2 um wide, and each
+finger strap is 0.26 um of metal 1 over the generator's 0.23 um strip. The
+electromigration row senses every stack terminal in a copy of the extracted
+stage at 3.6 V, 85 C and the stage's own P1dB, reads every strap, cut and
+sheet from the GDS, and compares the average and RMS loads with the kit's
+technology LEF limits at a 90 C junction. The worst load is a finger strap's
+metal 1 at 0.64 of its 2.8 mA/um average limit (tt), with 26 mA of average
+and 38 mA of RMS current a device. via1 reaches 0.47 of its limit and metal 3
+0.12. The LEF gives no figure for li1, licon or a cut's RMS current, so these
+are not checked, and the resistance of the 0.23 um metal 1 gate buses is not
+in any figure.
+
+.. image:: driver_layout.png
+
+.. image:: bias_divider_layout.png
+
+.. image:: bias_generator_layout.png
 
 Results at every corner
 -----------------------
 
 The table below comes from the whole ``signoff run signoff/daesp.toml`` of
-revision 6bbb373. Each cell gives the value at that corner, then its extra runs
-after a slash: at 3.6 V for the stress rows, at 85 C and 3.6 V for the
-fast-corner stress row, and at 85 C (and 3.0 V at ff) for the rows kept from
-the crossings. Each mismatch row is given over its 20 samples at typical. The
-corners are tt (3.3 V, 27 C), ss_cold_low and ss_cold_high (3.0 V, -40 C, low
-and high resistors and capacitors), ss_hot_high (3.0 V, 85 C) and ff_cold_low
-(3.6 V, -40 C).
+revision 57e8595, with all four blocks extracted. Each cell gives the value
+at that corner, then its extra runs after a slash: at 3.6 V for the stress
+rows, at 85 C and 3.6 V for the fast-corner stress row, and at 85 C (and
+3.0 V at ff) for the rows kept from the crossings. Each mismatch row is given
+over its 20 samples. The corners are tt (3.3 V, 27 C), ss_cold_low and
+ss_cold_high (3.0 V, -40 C, low and high resistors and capacitors),
+ss_hot_high (3.0 V, 85 C) and ff_cold_low (3.6 V, -40 C).
 
 .. include:: datasheet_table.rst
 
-The drawn stage alone is judged by ``signoff run signoff/power_stage.toml`` of
-the same revision, at tt, ss_cold_high and ff_cold_low, on its extraction.
+Each drawn block is also judged alone by its own configuration, on its
+extraction, in the whole runs of the same revision. The power stage
+(``signoff/power_stage.toml``) runs at 3.6 V for its stress row and at 85 C
+and 3.6 V for electromigration.
 
 .. include:: datasheet_stage_table.rst
+
+The driver (``signoff/driver.toml``) is loaded by its tank and the extracted
+stage's input at the high-range bias. k_driver is the lower Rollett k of its
+differential and common-mode two-ports from 0.1 to 10 GHz, and the
+neutralization rows read each half's MIM and wiring from the extraction.
+
+.. include:: datasheet_driver_table.rst
+
+The divider (``signoff/bias_divider.toml``) biases the extracted stage on the
+stage bench at 3.6 V.
+
+.. include:: datasheet_bias_divider_table.rst
+
+The bias generator (``signoff/bias_generator.toml``) drives the extracted
+stage's M1 gates alone. The overshoot row gives the low range, then the high
+range after the slash. The well row counts the M2 replica's wells that the
+GDS traces to a net other than their own.
+
+.. include:: datasheet_bias_generator_table.rst

@@ -364,3 +364,121 @@ patches applied and the stage drawn and extracted again.
      - The plots give gain and PAE against output power in both ranges, and
        k and mu in both ranges.
      - ``make plots``.
+
+Fifth review
+------------
+
+The plan to draw the driver, the divider and the bias generator was read
+against the built netlists, benches and the last whole run, and the findings
+from the run of 20 mismatch samples at ss_hot_high were added. The figures
+below are from the whole ``signoff run signoff/daesp.toml`` of revision
+57e8595, with all four blocks extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - quiescent and bias_step read the replica currents as device probes.
+       Once the bias generator is extracted, signoff renumbers its devices
+       and the merged netlist names each device after its first finger, so
+       the vectors are gone and idle_low, the mismatch rows and the bias step
+       rows fail as checks that cannot run.
+     - Blocking
+     - The bias generator returns the M1 and driver replica sources through
+       the ports stack_sense and driver_sense. The top level ``daesp`` ties
+       both to vss, and ``daesp_core`` brings them out. Each bench reads the
+       current in a zero-volt source on the port. No bench reads a device.
+     - quiescent and bias_step at tt on the extracted bias generator gave the
+       schematic's levels (vb1 0.721 and 0.749 V, stack 2.26 and 3.36 mA a
+       side), and every row of the whole run.
+   * - D2
+     - The harmonic-tuned mode's thinnest margins sit at crossings that it
+       would not run, and its PAE aim was past its 2/sqrt(3) bound.
+     - Serious
+     - Not built in this revision. The mode is beyond the specification,
+       and its rows come with its network.
+     - None yet.
+   * - D3
+     - Two of the three linearity candidates add capacitance that falls with
+       drive, which turns the tank the wrong way.
+     - Serious
+     - Not built in this revision. The stretch row imd3_backoff stands in
+       ``signoff/pending``.
+     - imd3_backoff at every corner.
+   * - D4
+     - A differential k on the driver alone stays near 46 with 22 % of CNEU
+       missing, and a layout imbalance between the halves moves only the
+       common mode.
+     - Serious
+     - k_driver takes the lower k of the driver's differential and
+       common-mode two-ports, project rows hold mu of both above 1, and
+       ``daesp/neutralization.py`` reads each half's extracted CNEU (MIM and
+       wiring) and bounds the difference at 0.5 fF. The specification's
+       fault, each CNEU on its own side's drain, leaves the common mode as it
+       is, and k_driver stays at 2.32 at worst, so it is a listed miss. The
+       row cneu_present catches it, and a tenfold gate feed is the slip that
+       k_driver catches.
+     - ``signoff run signoff/driver.toml``: k_driver 2.32 at worst
+       (ss_cold_high), halves within 0.002 fF,
+       ``tests/test_neutralization.py`` with an imbalanced case that must
+       fail, and the faults cneu_same_side (listed), cneu_same_side_present
+       and feed_length_slip.
+   * - D5
+     - A replica ring strapped to vss passes LVS and every simulation.
+     - Serious
+     - The well tie check traces each of the replica's wells to its labelled
+       net in the GDS, because the extracted capacitances could not tell the
+       fault (1.80 and 6.2 times the area capacitance with the ring on vss).
+     - replica_well_ties in ``signoff/bias_generator.toml``, its test case
+       with the ring on vss, and the planted fault replica_ring_on_vss.
+   * - D6
+     - 20 mismatch samples at ss_hot_high spread the band gain over 16.28 to
+       19.33 dB, P1dB over 13.97 to 14.92 dBm and PAE over 23.4 to 24.8 %,
+       because a one-finger, minimum-length M1 replica set the class-AB stack
+       current to about 9 % a sigma.
+     - Serious
+     - The M1 and M2 replicas are four fingers each in common centroid, at
+       M1's current density, and the stack mirror gives 14 times the stack
+       leg. Project rows hold the band gain, P1dB and PAE at ss_hot_high over
+       20 samples to the specification's limits.
+     - gain_high_mismatch_slow, p1db_high_mismatch_slow and
+       pae_high_mismatch_slow: 17.04 to 18.39 dB, 14.39 to 14.75 dBm and
+       24.2 to 24.7 %. The stack over replica ratio at tt spans 0.94 to 1.06
+       in both ranges.
+   * - D7
+     - Each finger strap of the stage carries about 1.25 mA peak, above the
+       kit maintainers' estimate for its width, and no electromigration
+       check was run.
+     - Serious
+     - ``daesp/electromigration.py`` senses every stack terminal in a copy
+       of the extracted stage, reads the straps, cuts and sheets from the
+       GDS, and compares the average and RMS loads at 3.6 V, 85 C and P1dB
+       with the technology LEF's limits. A strap's metal 1 carries the share
+       of the mcon cuts beyond each section.
+     - electromigration in ``signoff/power_stage.toml``: 0.64 of the limit at
+       worst (metal 1 average, tt), ``tests/test_electromigration.py``.
+   * - D8
+     - The datasheet did not say what each range is for. The low range had
+       the higher P1dB and about 5 dB less gain.
+     - Minor
+     - The datasheet gives gain, supply current and PAE at 0 and 10 dBm of
+       output in both ranges, from the power sweeps of the whole run.
+     - ``power_post --at-output 0 10`` on power_high and power_low, and
+       ``scripts/datasheet_table.py --points``.
+   * - D9
+     - The drawn driver adds about 30 fF to each drain and 5.8 fF of wiring
+       around each CNEU, so the extracted driver was under-neutralized and
+       the chain peaked at 2.345 GHz. With the tank re-centred at 7.2 nH the
+       chain expanded less, and PAE at ff, 85 C, 3.0 V with low passives
+       fell to 19.99 %.
+     - Serious
+     - CNEU is 3.41 um (25.3 fF), the shunts 9.3 kohm and the tank 7.35 nH,
+       which peaks the chain near 2.415 GHz at tt.
+     - pae_hot_low_passives_ff 20.45 %, gain_hot_low_passives_ff 15.80 dB,
+       and the driver's S12 in the design notes.
