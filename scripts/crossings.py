@@ -39,7 +39,7 @@ MAIN_FIGURES = {
 }
 
 ROW = re.compile(
-    rf"row (?P<name>\w+), (?P<verdict>\w+) on the (?P<netlist>[^:]+): "
+    rf"row (?P<name>\w+), (?P<verdict>\w+)(?: on the (?P<netlist>[^:]+))?: "
     rf"(?P<value>{NUMBER})(?: (?P<unit>[^(]*?))? \((?P<limit>[^)]+)\) at (?P<where>.+)")
 BOUND = re.compile(rf"(at least|at most) ({NUMBER})")
 
@@ -123,7 +123,7 @@ def parse_output(run, text, status):
             if match and bounds and all(bounds):
                 limits = {bound.group(1): float(bound.group(2)) for bound in bounds}
                 run.rows.append(Row(
-                    name=match["name"], verdict=match["verdict"], netlist=match["netlist"],
+                    name=match["name"], verdict=match["verdict"], netlist=match["netlist"] or "",
                     value=float(match["value"]), unit=(match["unit"] or "").strip(),
                     limit=match["limit"], minimum=limits.get("at least", -math.inf),
                     maximum=limits.get("at most", math.inf), where=match["where"]))
@@ -239,7 +239,7 @@ def write_page(page, runs, corners, command, head, changed, jobs):
     """Write the user-guide page of the crossings."""
     benches = list(dict.fromkeys(run.bench for run in runs))
     statements = sorted({run.netlists for run in runs if run.netlists})
-    verdict_netlists = sorted({row.netlist for run in runs for row in run.rows})
+    verdict_netlists = sorted({row.netlist for run in runs for row in run.rows if row.netlist})
     failed = [run for run in runs if run.failed]
     missed = [run for run in runs if run.missed]
 

@@ -25,6 +25,7 @@ SCHEDULE = "benches/sweep_schedule.spice"
 BENCH = "power_frequency"
 FREQUENCIES_GHZ = [2.40, 2.42, 2.44, 2.46, 2.48]
 CORNERS = ["tt", "ss_hot_high"]
+BLOCKS = ("power_stage", "driver", "bias_divider", "bias_generator")
 PAGE = "doc/frequency_sweep.rst"
 PLOT = "doc/frequency_sweep.png"
 PLOT_LIMIT_BYTES = 80_000
@@ -139,12 +140,13 @@ def parse_output(run, text, status):
 
 
 def check_netlists(run):
-    """Require the extracted power stage in the run's netlists."""
-    stage = run.cells.get("power_stage")
-    if stage is None:
-        run.problems.append("the run folder holds no power_stage netlist")
-    elif "extracted" not in stage:
-        run.problems.append(f"power_stage was simulated from its {stage}, not its extraction")
+    """Require every drawn block's extraction in the run's netlists."""
+    for block in BLOCKS:
+        netlist = run.cells.get(block)
+        if netlist is None:
+            run.problems.append(f"the run folder holds no {block} netlist")
+        elif "extracted" not in netlist:
+            run.problems.append(f"{block} was simulated from its {netlist}, not its extraction")
     return run
 
 
@@ -373,7 +375,7 @@ def write_page(page, runs, limits, record):
 
     # Tabulate each corner
     text += ["Results by corner", "-----------------", "",
-             "All figures are on transistors with the extracted power stage. A missed",
+             "All figures are on transistors with all four blocks extracted. A missed",
              "figure is shown in bold.", ""]
     for corner in corners:
         at_corner = [run for run in runs if run.corner == corner]
@@ -426,7 +428,7 @@ def draw_plot(path, runs, limits):
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=8, loc="best")
     axes[-1].set_xlabel("carrier frequency (GHz)")
-    axes[0].set_title("DAESP high range, extracted power stage", fontsize=9)
+    axes[0].set_title("DAESP high range, four blocks extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)

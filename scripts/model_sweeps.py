@@ -162,7 +162,7 @@ def write_page(results, failures, name, target):
         "The behavioural model carries the sweeps that are too long for transistor",
         "runs. At each corner below, the script runs the model bench",
         "(``signoff sim signoff/daesp.toml model --corner CORNER``), which simulates",
-        "the driver and the extracted power stage as blocks, fits their AM-AM and",
+        "the extracted driver and power stage as blocks, fits their AM-AM and",
         "AM-PM curves and runs the chain's own transistor sweep. The script then",
         "sweeps the fitted model. Every figure here is from the model unless its",
         f"column says transistors. Run: {name}.",
@@ -217,7 +217,7 @@ def main():
     parser.add_argument("--doc", default=str(ROOT / "doc"))
     arguments = parser.parse_args()
     build, doc = Path(arguments.build), Path(arguments.doc)
-    name = f"revision {revision()}, model bench on the extracted power stage"
+    name = f"revision {revision()}, model bench with all four blocks extracted"
 
     # Run, fit and sweep each corner
     results, failures = {}, {}

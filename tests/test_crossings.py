@@ -40,6 +40,17 @@ def test_missed_row_listed():
     assert run.missed[0].where == "ss_cold_3v0_low vdd=1.5"
 
 
+def test_rows_without_a_netlist_label():
+    print("reading the verdicts of a run with every block extracted")
+    run = read("extracted", "sparams", "ss_hot_3v0_low", 1)
+    assert not run.failed
+    assert [row.name for row in run.rows] == ["gain_high", "k_high", "mu_common_high"]
+    assert [row.name for row in run.missed] == ["gain_high"]
+    assert run.rows[0].netlist == ""
+    assert run.missed[0].margin == pytest.approx(-0.0879)
+    assert run.netlists == "Configured netlists"
+
+
 def test_conditions_kept_apart():
     run = read("power_conditions", "power_high", "ss_hot_3v0_high", 0)
     assert not run.failed

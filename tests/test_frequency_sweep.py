@@ -128,12 +128,17 @@ def test_other_corner_is_not_taken():
     assert run.failed and not run.figures
 
 
-def test_extracted_stage_required(tmp_path):
+def test_extracted_blocks_required(tmp_path):
+    print("reading the netlists of runs with four, three and no extracted blocks")
     run = frequency_sweep.Run(corner="tt", frequency_ghz=2.40)
-    run.cells = frequency_sweep.read_netlists(CASES / "crossings_netlists")
+    run.cells = frequency_sweep.read_netlists(CASES / "extracted_netlists")
     assert not frequency_sweep.check_netlists(run).failed
 
-    # Refuse the schematic and a missing folder
+    # Refuse a schematic driver, a schematic stage and a missing folder
+    run = frequency_sweep.Run(corner="tt", frequency_ghz=2.40)
+    run.cells = frequency_sweep.read_netlists(CASES / "crossings_netlists")
+    assert frequency_sweep.check_netlists(run).failed
+    assert any("driver was simulated from its schematic" in problem for problem in run.problems)
     (tmp_path / "power_stage.schematic.spice").write_text("* power_stage\n")
     run = frequency_sweep.Run(corner="tt", frequency_ghz=2.40)
     run.cells = frequency_sweep.read_netlists(tmp_path)

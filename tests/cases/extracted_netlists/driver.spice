@@ -1,0 +1,4 @@
+* driver, extracted by the project
+* driver
+.subckt driver a b
+.ends

@@ -1,0 +1,4 @@
+* power_stage, extracted by the project
+* power_stage
+.subckt power_stage a b
+.ends
