@@ -4,11 +4,10 @@ import os
 import re
 import sys
 from collections import defaultdict
-from pathlib import Path
 
 from daesp import report
 from daesp.merge_fingers import logical_lines, value
-from daesp.waveform import MeasurementError
+from daesp.waveform import MeasurementError, read_text as read
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -108,14 +107,6 @@ def measure(netlist_text, corner):
     figures["cneu_difference_ff"] = abs(figures["cneu_p_ff"] - figures["cneu_n_ff"])
     figures["cneu_minimum_ff"] = min(figures["cneu_p_ff"], figures["cneu_n_ff"])
     return figures
-
-
-def read(path):
-    """Text of a file that must exist."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    return path.read_text()
 
 
 def corner_of(header_text, signoff_cap):

@@ -10,6 +10,14 @@ class MeasurementError(RuntimeError):
     """A measurement that cannot be made from the data given."""
 
 
+def read_text(path):
+    """Text of a file that must exist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    return path.read_text()
+
+
 def read_columns(path):
     """Header names and data rows of an ngspice wrdata file, read strictly."""
     path = Path(path)

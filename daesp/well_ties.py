@@ -8,7 +8,7 @@ from pathlib import Path
 
 from daesp import report
 from daesp.merge_fingers import logical_lines, value
-from daesp.waveform import MeasurementError
+from daesp.waveform import MeasurementError, read_text as read
 
 ROOT = Path(__file__).resolve().parent.parent
 JUNCTIONS = ROOT / "spice" / "well_junctions.spice"
@@ -167,14 +167,6 @@ def measure_replica(netlist_text, sizes_text, wells):
     print(f"well_ties: replica deep n-well on {wells[0]['dnwell']}, its p-well on {wells[0]['pwell']}, "
           f"{off} of 2 on a wrong net", file=sys.stderr)
     return figures
-
-
-def read(path):
-    """Text of a file that must exist."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    return path.read_text()
 
 
 def main(argv=None):

@@ -203,10 +203,11 @@ mis-sized stack. With C4 left out, the planted fault, the model reads
 5.79 dBm at ss_cold_high against 5.97 dBm on transistors (the fault run of
 the same whole run).
 
-The figure below, from ``make model-sweeps`` at revision acf3fd9, sets the
+The figure below, from ``make model-sweeps`` at revision e535abb, sets the
 model's gain and output phase against the chain's transistor sweep at tt and
-at ss_hot_high. The transistors' AM-PM is 34 degrees at P1dB at tt and 35 at
-ss_hot_high, and near P1dB the model's is up to 7 degrees larger.
+at ss_hot_high, with all four blocks extracted. The transistors' AM-PM is
+34 degrees at P1dB at tt and 36 at ss_hot_high, and the model's stays within
+1 degree of it down the back-off sweep.
 
 .. image:: model_curves.png
 
@@ -232,26 +233,32 @@ record page, failures too.
      - ``doc/frequency_sweep.rst``
    * - ``make crossings``
      - each block's shortest bench at the 16 crossings of process,
-       temperature, supply and passives
+       temperature, supply and passives, with the power sweep where a row
+       was kept from them
      - ``doc/crossings.rst``
 
-The figures below are from ``make model-sweeps`` at revision acf3fd9 (model,
-tt and ss_hot_high) and from ``scripts/frequency_sweep.py`` at the same
-revision (transistors with the extracted stage, tt and ss_hot_high). At tt
-IMD3 on the model is -42 dBc 24 dB below P1dB and passes -30 dBc about 18 dB
-below. It rises to about -20 dBc 10 dB below P1dB, where the gain expansion
-peaks, and stays near -20 dBc up to P1dB. The main cause is AM-PM. The
-driver's tank turns by about 30 degrees as the stage's input capacitance
+At revision e535abb, with all four blocks extracted, every row was met in
+all 70 runs of the crossings. The thinnest were PAE at ff, 85 C, 3.0 V with
+low passives (20.45 %) and the peak Vds at ss, 85 C, 3.6 V with low passives
+(1.86 V).
+
+The figures below are from ``make model-sweeps`` at revision e535abb (model,
+tt and ss_hot_high) and from ``make frequency`` at the same revision
+(transistors, all four blocks extracted, tt and ss_hot_high). At tt IMD3 on
+the model is -43 dBc 24 dB below P1dB and passes -30 dBc about 18 dB below.
+It rises to about -21 dBc 8 to 10 dB below P1dB, where the gain expansion
+peaks, and stays between -19 and -25 dBc up to P1dB. The main cause is AM-PM.
+The driver's tank turns by about 30 degrees as the stage's input capacitance
 falls with drive, and the design notes record three attempts to reduce it.
-Down the back-off sweep the model's PAE stays within 0.7 points of the
+Down the back-off sweep the model's PAE stays within 0.6 points of the
 transistors' at both corners.
 
 .. image:: model_sweeps.png
 
 Across 2.40 to 2.48 GHz on transistors, P1dB moves by at most 0.4 dB, the
-sweep's small-signal gain by at most 0.7 dB and PAE by at most 0.6 points.
-The lowest figures in the band, all at ss_hot_high, are a P1dB of 14.27 dBm
-and a PAE of 24.0 % at 2.40 GHz and a gain of 18.1 dB at 2.48 GHz, each
+sweep's small-signal gain by at most 0.5 dB and PAE by at most 0.6 points.
+The lowest figures in the band, all at ss_hot_high, are a P1dB of 14.3 dBm
+and a PAE of 24.0 % at 2.40 GHz and a gain of 18.0 dB at 2.48 GHz, each
 inside its limit.
 
 .. image:: frequency_sweep.png

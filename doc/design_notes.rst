@@ -478,3 +478,9 @@ the same build folder, and one Magic run was killed while it wrote the GDS.
 The model sweep that went on gave the whole run's figures to the digit, but
 you should run the make targets that depend on ``extracted`` one after the
 other.
+
+The first crossings run with all four blocks extracted failed every run at
+its first row verdict. signoff writes "met on the schematic" only while some
+cell is still a schematic, and "met:" once every cell has its extraction, so
+the crossings script's pattern took none of the new lines. The pattern now
+takes a verdict with or without its netlist, with a test case of the new form.

@@ -22,16 +22,17 @@ ground through split MIM capacitors sized by the stacked-transistor load
 equation, so that the four devices share the drain swing. The divider that
 biases the stack gates returns to a diode-connected foot, so its taps follow
 the stack's Vgs over process, supply and temperature. A cascode-mirror bias
-generator holds a 1/64 replica of the bottom device at its real drain voltage
-through a compensated loop, and a clamp with a power-on hold keeps vb1 near
-its working level through a fast supply ramp.
+generator holds a four-finger 1/16 replica of the bottom device at its real
+drain voltage through a compensated loop, and a clamp with a power-on hold
+keeps vb1 near its working level through a fast supply ramp.
 
-The power stage is drawn by `layout/power_stage.tcl` from the kit's device
-generators, and every bench simulates its extraction together with the
-schematics of the driver, the divider and the bias generator. A behavioural
-AM-AM and AM-PM model, fitted at each corner to block runs of the driver and
-the extracted stage, carries the two-tone and back-off sweeps that are too
-long for transistor runs. `doc/datasheet.rst` is the product's datasheet.
+All four blocks are drawn, each by one Magic script in `layout/` from the
+kit's device generators, and every bench simulates their extractions with the
+fingers merged, joined by estimated wire loads that stand for the routing
+until the top level is drawn. A behavioural AM-AM and AM-PM model, fitted at
+each corner to block runs of the extracted driver and stage, carries the
+two-tone and back-off sweeps that are too long for transistor runs.
+`doc/datasheet.rst` is the product's datasheet.
 
 ![power stage layout](doc/power_stage_layout.png)
 
@@ -40,25 +41,29 @@ long for transistor runs. `doc/datasheet.rst` is the product's datasheet.
 You need ngspice, Magic, netgen, KLayout, the SKY130 PDK under `PDK_ROOT`,
 Python 3, and the project's sign-off command `signoff`. `make sim` and
 `make test` install the Python packages that the project imports (numpy,
-scipy, scikit-rf, matplotlib and pytest) when they are missing. Only a last
-line of `SIGNOFF PASS` from `signoff run` means that a configuration is signed
-off. `SIGNOFF OPEN` means that everything that failed stands in
+scipy, scikit-rf, matplotlib, pytest and klayout) when they are missing. Only
+a last line of `SIGNOFF PASS` from `signoff run` means that a configuration is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | draws and extracts the power stage, then simulates every bench of the amplifier at typical, the model bench too, and prints its figures |
+| `make sim` | draws and extracts the four blocks, then simulates every bench of the amplifier at typical, the model bench too, and prints its figures |
 | `make test` | runs the tests of the measurement code |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws the power stage into `build/layout/power_stage.gds` and prints its well sizes |
-| `make extracted` | extracts the stage and merges each device's fingers into `build/extracted/power_stage_merged.spice` |
+| `make layout` | draws the four blocks into `build/layout/BLOCK.gds` and prints the well sizes of the stage and the replica |
+| `make extracted` | extracts each block and merges each device's fingers into `build/extracted/BLOCK_merged.spice` |
+| `make layout BLOCKS=driver` | draws, or with `extracted` also extracts, only the blocks named |
 | `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
 | `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the typical runs of the last whole `make signoff` |
 
+`$PYTHON_EXE scripts/layout_plot.py BLOCK` draws `doc/BLOCK_layout.png` from
+a drawn block.
+
 CI runs `.ci/run`. It installs the system tools that it can, runs
-`make test`, draws and extracts the stage, runs `signoff run` on every
+`make test`, draws and extracts the four blocks, runs `signoff run` on every
 configuration and prints the pending list.
 
 ## Ports
@@ -75,57 +80,72 @@ configuration and prints the pending list.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/daesp.toml` of
-revision 6bbb373, on the extracted power stage with the schematics of the
-other blocks and the estimated wire loads between them. signoff's row
-verdicts say "on the schematic" for this configuration, although the run's
-netlists folder holds the extracted stage, and `signoff/pending` records
-that. The worst corner is over tt, ss_cold_low,
-ss_cold_high, ss_hot_high and ff_cold_low, and the stress rows run at 3.6 V at
-every corner. `doc/datasheet.rst` gives every corner.
+revision 57e8595, on the extractions of all four blocks with their fingers
+merged and the estimated wire loads between them. The worst corner is over
+tt, ss_cold_low, ss_cold_high, ss_hot_high and ff_cold_low, and the stress
+rows run at 3.6 V at every corner. `doc/datasheet.rst` gives every corner.
 
 | figure | limit | typical | worst corner | bench |
 |---|---|---|---|---|
 | high-range output P1dB | at least 12 dBm | 16.4 dBm | 14.5 dBm (ss_hot_high) | power_high |
-| low-range output P1dB | at least 3 dBm | 17.0 dBm | 15.2 dBm (ss_hot_high) | power_low |
-| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 19.5 dB | 18.1 dB (ss_hot_high) | sparams |
+| low-range output P1dB | at least 3 dBm | 16.9 dBm | 15.2 dBm (ss_hot_high) | power_low |
+| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 19.7 dB | 18.0 dB (ss_hot_high) | sparams |
 | high-range PAE at P1dB | at least 20 % | 28.0 % | 24.4 % (ss_hot_high) | power_high |
-| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.79 V | 1.84 V (ss_cold_high) | power_high |
-| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.86 V | power_high |
-| lowest k, 0.1 to 10 GHz, high range | above 1 | 1794 | 311 (ff_cold_low) | sparams |
-| lowest k, 0.1 to 10 GHz, low range | above 1 | 2728 | 471 (ss_cold_high) | sparams |
-| low-range quiescent current, 20 mismatch samples | at most 9 mA | 5.77 to 7.46 mA | typical only | quiescent |
-| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 19.7 dB | 18.4 dB (ss_hot_high) | chain |
-| common-mode mu, high range | above 1 | 1.118 | 1.073 (ss_hot_high) | sparams |
-| common-mode mu, low range | above 1 | 1.117 | 1.076 (ss_cold_high) | sparams |
-| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.56 V | 1.70 V (ss_hot_high) | startup |
-| vb1 peak, 1 us supply ramp at 3.6 V | at most 0.95 V | 0.77 V | 0.86 V (ss_cold_high) | startup |
-| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 5.1 % | 5.5 % (ss_hot_high) | bias_step |
-| stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.82 to 1.20 | typical only | quiescent |
-| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 20.7 % (ff), 21.3 % (ss) | power_high |
-| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 15.4 dB | sparams |
+| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.79 V | 1.85 V (ss_cold_high) | power_high |
+| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.84 V | power_high |
+| lowest k, 0.1 to 10 GHz, high range | above 1 | 1677 | 275 (ff_cold_low) | sparams |
+| lowest k, 0.1 to 10 GHz, low range | above 1 | 2550 | 416 (ff_cold_low) | sparams |
+| low-range quiescent current, 20 mismatch samples | at most 9 mA | 6.25 to 6.96 mA | typical only | quiescent |
+| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 19.9 dB | 18.3 dB (ss_hot_high) | chain |
+| common-mode mu, high range | above 1 | 1.117 | 1.072 (ss_hot_high) | sparams |
+| common-mode mu, low range | above 1 | 1.116 | 1.076 (ss_cold_high) | sparams |
+| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.57 V | 1.71 V (ss_hot_high) | startup |
+| vb1 peak, 1 us supply ramp at 3.6 V | at most 0.95 V | 0.76 V | 0.84 V (ss_cold_high) | startup |
+| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 0.30 % | 0.32 % (ss_hot_high) | bias_step |
+| stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.94 to 1.06 | typical only | quiescent |
+| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 20.5 % (ff), 21.4 % (ss) | power_high |
+| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 15.8 dB | sparams |
+| high-range gain, 2.40 to 2.48 GHz, 20 mismatch samples | at least 15 dB | | 17.0 to 18.4 dB (ss_hot_high) | sparams |
+| high-range P1dB and PAE, 20 mismatch samples | 12 dBm, 20 % | | 14.4 to 14.8 dBm, 24.2 to 24.7 % (ss_hot_high) | power_high |
 | model P1dB, high range (model) | at least 12 dBm | 16.5 dBm | 14.6 dBm (ss_hot_high) | model |
-| model P1dB minus transistor P1dB (model) | -0.5 to 0.5 dB | +0.06 dB | -0.33 dB (ff_cold_low) | model |
-| two-tone IMD3 at 6 dB back-off, stretch (model) | at most -30 dBc | -20.2 dBc | -20.0 dBc (ss_cold_high) | model |
-
-The drawn stage has its own configuration, `signoff/power_stage.toml`, whose
-whole run of the same revision ended in `SIGNOFF PASS`. Its DRC is clean in
-Magic's rules and the KLayout deck, its 32 devices and 15 ports match the
-schematic, and both of its planted faults are caught.
-
-| figure | limit | tt | ss_cold_high | ff_cold_low | bench |
-|---|---|---|---|---|---|
-| peak Vds of the stage alone at its own P1dB, 3.6 V | at most 2.0 V | 1.88 V | 1.97 V | 1.82 V | stage |
-| well capacitance over Magic's area value, lowest well | at least 1 | 1.196 | 1.196 | 1.196 | wells |
+| model P1dB minus transistor P1dB (model) | -0.5 to 0.5 dB | +0.09 dB | +0.14 dB (ss_cold_low) | model |
+| two-tone IMD3 at 6 dB back-off, stretch (model) | at most -30 dBc | -21.8 dBc | -21.8 dBc (tt) | model |
 
 Every row is met except the stretch row on IMD3, which gates nothing and
 stands in `signoff/pending`. The run ends in `SIGNOFF OPEN` only because of
 the planted C2 and C4 swap, a listed miss: it moves the model's P1dB to
-13.44 dBm at worst, above 12 dBm, so its row cannot catch it. The stress design target of 1.85 V is met in the
-chain at the five corners (1.84 V) but not at ff, 85 C, 3.6 V (1.86 V), nor by
-the stage alone at ss_cold_high (1.97 V), where the 2.0 V limit holds by
-27 mV. Each finger strap of the stage carries more current per um than the
-kit maintainers' estimate, and no electromigration check was run
-(`doc/datasheet.rst`). `doc/crossings.rst` records the crossings outside CI.
+13.49 dBm at worst, above 12 dBm, so its row cannot catch it.
+
+Before the replica became four fingers, 20 mismatch samples at ss_hot_high
+spread the band gain over 16.3 to 19.3 dB, P1dB over 13.97 to 14.92 dBm and
+PAE over 23.4 to 24.8 % (`signoff sim signoff/daesp.toml power_high sparams
+--corner ss_hot_high --samples 20`, extracted stage, schematic other blocks,
+revision 6ca9c93). The table gives the spread after.
+
+Each drawn block has its own configuration, whose whole run of the same
+revision simulates that block's extraction alone. Each is clean in Magic's
+rules and the KLayout deck and matches its schematic in netgen.
+
+| configuration | row | limit | tt | worst | verdict |
+|---|---|---|---|---|---|
+| `signoff/power_stage.toml` | peak Vds of the stage alone at its own P1dB, 3.6 V | at most 2.0 V | 1.89 V | 1.98 V (ss_cold_high) | SIGNOFF PASS |
+| | well capacitance over Magic's area value, lowest well | at least 1 | 1.196 | 1.196 | |
+| | electromigration, worst load over the LEF limit, 3.6 V, 85 C, P1dB | at most 1 | 0.64 | 0.64 (tt) | |
+| `signoff/driver.toml` | k_driver, lower k of the differential and common-mode two-ports | above 1 | 3.07 | 2.32 (ss_cold_high) | SIGNOFF OPEN, the listed fault |
+| | mu of the differential and common-mode two-ports | above 1 | 1.125, 1.094 | 1.111, 1.077 (ss_cold_high) | |
+| | difference between the halves' extracted CNEU | at most 0.5 fF | 0.002 fF | 0.002 fF | |
+| | lower half's extracted CNEU | at least 20 fF | 26.9 fF | 22.9 fF (ff_cold_low) | |
+| `signoff/bias_divider.toml` | peak Vds with the drawn divider biasing the stage, 3.6 V | at most 2.0 V | 1.89 V | 1.98 V (ss_cold_high) | SIGNOFF PASS |
+| `signoff/bias_generator.toml` | vb1 overshoot after a 10 % IREF step, both ranges | at most 10 % | 0.31 % | 0.32 % (ss_hot_high) | SIGNOFF PASS |
+| | M2 replica wells off their own net in the GDS | none | 0 | 0 | |
+
+The stress design target of 1.85 V is met in the chain at the five corners
+(1.85 V) and at ff, 85 C, 3.6 V (1.84 V), but not by the stage alone at
+ss_cold_high (1.98 V), where the 2.0 V limit holds by 19 mV. The
+electromigration row counts metal 1, metal 2, metal 3, mcon, via1 and via2,
+for which the kit's technology LEF gives figures, and not li1, licon or a
+cut's RMS current, for which it gives none. `doc/crossings.rst` records the
+crossings outside CI.
 
 ## Planted faults
 
@@ -133,61 +153,79 @@ Each fault is a patch that signoff applies to a copy before it rebuilds and
 reruns the named row at every corner. Every patch says in its first lines
 that it is a deliberate test bug.
 
-| fault | configuration | must fail | result in the whole runs of revision 6bbb373 |
+| fault | configuration | must fail | result in the whole runs of revision 57e8595 |
 |---|---|---|---|
 | `m4_gate_on_vg3`, M4's gates fed from vg3 in netlist and layout | daesp | vds_peak | caught, 2.46 V at ss_cold_high, 3.6 V |
-| `c4_left_out`, both halves of C4 left out of netlist and layout | daesp | model_p1db_high | caught, model P1dB 10.10 dBm at ss_cold_low |
-| `c2_c4_swap`, C2 and C4 sizes swapped in netlist and layout | daesp | model_p1db_high | listed miss, model P1dB 13.44 dBm at worst (ss_hot_high) |
+| `c4_left_out`, both halves of C4 left out of netlist and layout | daesp | model_p1db_high | caught, model P1dB 5.79 dBm at ss_cold_high |
+| `c2_c4_swap`, C2 and C4 sizes swapped in netlist and layout | daesp | model_p1db_high | listed miss, model P1dB 13.49 dBm at worst (ss_hot_high) |
 | `c3_half_open`, one half of C3 unconnected in the layout | power_stage | lvs | caught |
 | `m3_ring_on_source`, M3's deep n-well ring on its source | power_stage | well_ties | caught |
+| `cneu_same_side`, each CNEU on its own side's drain in netlist and layout | driver | k_driver | listed miss, k_driver 2.32 at worst, as without the fault |
+| `cneu_same_side_present`, the same patch | driver | cneu_present | caught, 0 fF across |
+| `feed_length_slip`, gate feeds ten times too long in netlist and layout | driver | k_driver | caught, 0.53 at ss_cold_high |
+| `r1_unit_shorted`, one R1 unit shorted in the layout | bias_divider | lvs | caught |
+| `replica_ring_on_vss`, the M2 replica's ring on vss in the layout | bias_generator | replica_well_ties | caught |
 
 ## CPU time
 
 Each bench's CPU time at tt, user and system together, from `signoff sim
-signoff/daesp.toml BENCH --corner tt -j 1`, with every ngspice run on one
-thread. power_high was timed at revision df6e92a, where it runs five sweeps at
-tt (the corner supply, 3.6 V, 85 C, 85 C at 3.0 V and 85 C at 3.6 V), because
-`--corner` runs the conditions of every row. The other benches were timed at
-revision f67750f, before sparams gained its one extra run at 85 C and 3.0 V.
-quiescent runs 20 mismatch samples, sparams runs once and then 20 samples,
-and startup runs at the corner supply and at 3.6 V. The model bench was timed
-at revision 6bbb373 and runs three sweeps: the driver block, the stage block
-and the whole chain. The whole `signoff run signoff/daesp.toml` of revision
-6bbb373, every corner and the three planted faults, took 57.0 CPU minutes and
-11.5 minutes of wall time on 8 cores, with other simulations sharing the
-machine. The faults took 7.1 minutes of that wall time, because the two model
-faults rerun the model bench at every corner. `signoff run
-signoff/power_stage.toml` of the same revision took 0.7 minutes of wall time
-(its CPU time was not measured in that run).
+CONFIG BENCH --corner tt -j 1` at revision ccfc51b, with every ngspice run on
+one thread and other simulations sharing the machine. `--corner` runs the
+conditions of every row, so power_high runs five sweeps (the corner supply,
+3.6 V, 85 C, 85 C at 3.0 V and 85 C at 3.6 V), timed with `--samples 0`. The
+20 samples of the mismatch rows at ss_hot_high add about 25 CPU minutes to a
+whole run. quiescent runs 20 mismatch samples, sparams runs twice and then 20
+samples, and startup runs at the corner supply and at 3.6 V. The model bench
+runs its three decks side by side (80 s of wall time at tt).
 
-| bench | CPU time at tt |
-|---|---|
-| power_high | 241 s |
-| power_low | 47 s |
-| sparams | 34 s |
-| quiescent | 28 s |
-| chain | 40 s |
-| bias_step | 10 s |
-| startup | 8 s |
-| model | 156 s |
-| stage (`signoff/power_stage.toml`, tt at 3.6 V) | 34 s |
+| bench | configuration | CPU time at tt |
+|---|---|---|
+| power_high | daesp | 381 s |
+| power_low | daesp | 72 s |
+| sparams | daesp | 42 s |
+| quiescent | daesp | 41 s |
+| chain | daesp | 61 s |
+| bias_step | daesp | 17 s |
+| startup | daesp | 14 s |
+| model | daesp | 215 s |
+| stage, 3.6 V | power_stage | 38 s |
+| electromigration, 85 C and 3.6 V | power_stage | 66 s |
+| driver_stability | driver | 3 s |
+| divider_stage, 3.6 V | bias_divider | 37 s |
+| bias_loop, both ranges | bias_generator | 11 s |
 
-The stage extracted by Magic holds 512 finger devices. Simulated as it is at
-revision 7bb7424, one power_high sweep at tt took 780 s against 47 s for the
-merged netlist, and its figures differed from the merged netlist's by 0.02 dB in P1dB, 0.11 dB in
-gain, 0.08 points in PAE and 9 mV in peak Vds.
+The whole runs of revision 57e8595 took these times on 8 cores, with the
+configurations run one after another as CI runs them. Magic extracts each
+finger as its own device, 512 in the stage, and every bench simulates the
+merged netlists, which hold 8 devices in the stage and 30 in the bias
+generator.
+
+| whole run | wall time | CPU time |
+|---|---|---|
+| `signoff run signoff/daesp.toml`, every corner and the three planted faults | 16.6 min | 124 min |
+| `signoff run signoff/power_stage.toml` | 1.4 min | 5.5 min |
+| `signoff run signoff/bias_divider.toml` | 0.9 min | 2.5 min |
+| `signoff run signoff/bias_generator.toml` | 0.3 min | 1.1 min |
+| `signoff run signoff/driver.toml` | 0.3 min | 0.7 min |
+
+CI_TIME_TEXT
+
+At revision 7bb7424 one power_high sweep at tt took 780 s on Magic's own
+extraction of the stage against 47 s on the merged netlist, and their figures
+differed by 0.02 dB in P1dB, 0.11 dB in gain, 0.08 points in PAE and 9 mV in
+peak Vds.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| `spice/` | one subcircuit a block, the top level, the well junctions, the off-core networks and the wire estimates |
-| `layout/` | the Magic script that draws the power stage |
-| `benches/` | ngspice decks, one a bench |
-| `daesp/` | the waveform and S-parameter measurements, the behavioural model and its bench, the finger merge and the well tie check |
+| `spice/` | one subcircuit a block, the top level, the well junctions, the replica's well sizes, the off-core networks and the wire estimates |
+| `layout/` | one Magic script a drawn block |
+| `benches/` | ngspice decks, one a bench, and the stage bench's shared circuit |
+| `daesp/` | the waveform and S-parameter measurements, the behavioural model and its bench, the finger merge, the well tie, neutralization and electromigration checks |
 | `scripts/` | the gate capacitor calculation, the crossings, frequency and model sweeps, the datasheet tables and the layout plot |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings outside CI |
 | `sweeps/` | the configuration of the frequency sweep outside CI |
 | `tests/` | tests of the measurements, their cases and the planted faults |
-| `doc/` | the design review, the design notes, the datasheet, the crossings record and the plots |
+| `doc/` | the design review, the design notes, the datasheet, the long sweep records and the plots |
