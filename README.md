@@ -53,7 +53,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the four blocks into `build/layout/BLOCK.gds` and prints the well sizes of the stage and the replica |
 | `make extracted` | extracts each block and merges each device's fingers into `build/extracted/BLOCK_merged.spice` |
-| `make layout BLOCKS=driver` | draws, or with `extracted` also extracts, only the blocks named |
+| `make extracted BLOCKS="driver bias_divider"` | draws and extracts only the blocks named, and `make layout BLOCKS=...` only draws them |
 | `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
 | `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
@@ -208,7 +208,8 @@ generator.
 | `signoff run signoff/bias_generator.toml` | 0.3 min | 1.1 min |
 | `signoff run signoff/driver.toml` | 0.3 min | 0.7 min |
 
-CI_TIME_TEXT
+CI (`.ci/run`) runs these five whole runs one after the other, after
+`make test` and `make extracted`.
 
 At revision 7bb7424 one power_high sweep at tt took 780 s on Magic's own
 extraction of the stage against 47 s on the merged netlist, and their figures
