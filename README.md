@@ -209,7 +209,10 @@ generator.
 | `signoff run signoff/driver.toml` | 0.3 min | 0.7 min |
 
 CI (`.ci/run`) runs these five whole runs one after the other, after
-`make test` and `make extracted`.
+`make test` and `make extracted`. `.ci/run` on a clean clone of revision
+14cd16c, with an empty HOME, took 21.2 minutes of wall time and 145 CPU
+minutes on 8 cores and exited 0. Its daesp run gave every row the same value
+as the whole run of revision 57e8595.
 
 At revision 7bb7424 one power_high sweep at tt took 780 s on Magic's own
 extraction of the stage against 47 s on the merged netlist, and their figures
