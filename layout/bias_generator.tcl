@@ -156,6 +156,13 @@ proc unit_row {name device units x bottom gap gate_nets drain_nets} {
     return [list [expr {[lindex [dict values $gate_y] end] + 0.5}] $end]
 }
 
+# Spell half a row from one letter a unit
+proc spelled {pattern units} {
+    set half {}
+    foreach letter [split $pattern ""] { lappend half [dict get $units $letter] }
+    return $half
+}
+
 # Mirror half a row about its centre
 # Each unit of the left half is {w l gate left right}. The right half takes
 # the units in reverse order with source and drain swapped, so every device
@@ -348,8 +355,7 @@ set leg_units {
     d {1.25 2 reference_gate driver_switch driver_leg}
     F {1.25 2 reference_gate vss vb1}
 }
-set half {}
-foreach letter [split "XFFRSDRsRdSRFF" ""] { lappend half [dict get $leg_units $letter] }
+set half [spelled XFFRSDRsRdSRFF $leg_units]
 set units [list {5 0.15 range vss stack_switch} {5 0.15 range stack_switch vss} \
     {5 0.15 range vss driver_switch} {5 0.15 range driver_switch vss}]
 set units [concat $units [mirrored $half]]
@@ -387,12 +393,8 @@ set pmos_bottom [expr {$strip_y + 2.0}]
 # O and D are output and diode fingers of 4 um, X a dummy.
 set mirror {X {4 1 vdd vdd vdd} O {4 1 stack_mirror_gate vdd stack_out_middle} D {4 1 stack_mirror_gate vdd stack_diode_middle}}
 set cascode {X {4 1 vdd vdd vdd} O {4 1 stack_cascode_gate stack_out_middle replica_drain} D {4 1 stack_cascode_gate stack_diode_middle stack_mirror_gate}}
-set mirror_half {}
-set cascode_half {}
-foreach letter [split "XOOOOOOODOOOOOOO" ""] {
-    lappend mirror_half [dict get $mirror $letter]
-    lappend cascode_half [dict get $cascode $letter]
-}
+set mirror_half [spelled XOOOOOOODOOOOOOO $mirror]
+set cascode_half [spelled XOOOOOOODOOOOOOO $cascode]
 lassign [unit_row stack_mirror pfet_g5v0d10v5 [mirrored $mirror_half] $row_x [expr {$pmos_bottom + 1.0}] 0 \
     {stack_mirror_gate vdd} {vdd stack_diode_middle stack_out_middle}] top pmos_end
 lassign [unit_row stack_cascode pfet_g5v0d10v5 [mirrored $cascode_half] $row_x [expr {$top + 0.5}] 0 \
@@ -409,12 +411,8 @@ rect locali $well_left [expr {$strip_y - 0.165}] $well_right [expr {$strip_y + 0
 # Place the driver mirror and its cascode the same way with 2 um fingers
 set mirror {X {2 1 vdd vdd vdd} O {2 1 driver_mirror_gate vdd driver_out_middle} D {2 1 driver_mirror_gate vdd driver_diode_middle}}
 set cascode {X {2 1 vdd vdd vdd} O {2 1 driver_cascode_gate driver_out_middle vbd} D {2 1 driver_cascode_gate driver_diode_middle driver_mirror_gate}}
-set mirror_half {}
-set cascode_half {}
-foreach letter [split "XOODOOO" ""] {
-    lappend mirror_half [dict get $mirror $letter]
-    lappend cascode_half [dict get $cascode $letter]
-}
+set mirror_half [spelled XOODOOO $mirror]
+set cascode_half [spelled XOODOOO $cascode]
 lassign [unit_row driver_mirror pfet_g5v0d10v5 [mirrored $mirror_half] $row_x [expr {$strip_y + 0.8}] 0 \
     {driver_mirror_gate vdd} {vdd driver_diode_middle driver_out_middle}] top
 lassign [unit_row driver_cascode pfet_g5v0d10v5 [mirrored $cascode_half] $row_x [expr {$top + 0.5}] 0 \
