@@ -3,6 +3,7 @@ DAESP bias generator loop step in one range
 .include $ROOT/spice/well_junctions.spice
 .include $ROOT/spice/bias_divider.spice
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
 
 * The row sets range_volts, 0 V for the low range and 1.8 V for the high one.
 

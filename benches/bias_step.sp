@@ -1,5 +1,6 @@
 DAESP bias generator step response
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
 .include $ROOT/spice/well_junctions.spice
 
 * Ramp the supply over 2 us

@@ -4,6 +4,7 @@ DAESP power stage terminal currents at its own P1dB
 .include $ROOT/spice/bias_generator.spice
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/well_junctions.spice
 .include $ROOT/benches/sweep_schedule.spice

@@ -2,6 +2,7 @@ DAESP power stage block for the model
 .param p_first=-12 p_coarse=2 n_coarse=10 p_fine=0.5 levels=59
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/well_junctions.spice
 .include $ROOT/benches/sweep_schedule.spice

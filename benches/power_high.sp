@@ -4,6 +4,7 @@ DAESP high-range power sweep
 .include $ROOT/spice/daesp.spice
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/well_junctions.spice
 .include $ROOT/benches/power_sweep.spice

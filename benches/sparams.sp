@@ -2,6 +2,7 @@ DAESP S-parameters in both ranges
 .include $ROOT/spice/daesp.spice
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/well_junctions.spice
 
