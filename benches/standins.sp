@@ -1,0 +1,5 @@
+DAESP balance of the balanced stand-ins
+.include $ROOT/spice/networks.spice
+.include $ROOT/spice/baluns.spice
+.include $ROOT/benches/standins.spice
+.end
