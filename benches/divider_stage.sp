@@ -20,10 +20,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
-save v(envelope) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n)
+save v(envelope) v(window) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n)
 + v(xdut.node3_p) v(xdut.node2_p) v(xdut.node1_p)
 + v(xdut.node3_n) v(xdut.node2_n) v(xdut.node1_n)
 tran $&step_limit $&stop_time
-wrdata sweep.txt v(envelope) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n) v(xdut.node3_p) v(xdut.node2_p) v(xdut.node1_p) v(xdut.node3_n) v(xdut.node2_n) v(xdut.node1_n)
+wrdata sweep.txt v(envelope) v(window) v(rfout) v(vdd) i(Vdd) v(rfout_p) v(rfout_n) v(xdut.node3_p) v(xdut.node2_p) v(xdut.node1_p) v(xdut.node3_n) v(xdut.node2_n) v(xdut.node1_n)
 .endc
 .end

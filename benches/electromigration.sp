@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
-save v(envelope) v(rfout) v(vdd) i(Vdd)
+save v(envelope) v(window) v(rfout) v(vdd) i(Vdd)
 + i(v.xdut.xstage.vsense_m1p_drain) i(v.xdut.xstage.vsense_m1p_source)
 + i(v.xdut.xstage.vsense_m2p_drain) i(v.xdut.xstage.vsense_m2p_source)
 + i(v.xdut.xstage.vsense_m3p_drain) i(v.xdut.xstage.vsense_m3p_source)
@@ -29,7 +29,7 @@ save v(envelope) v(rfout) v(vdd) i(Vdd)
 + i(v.xdut.xstage.vsense_m3n_drain) i(v.xdut.xstage.vsense_m3n_source)
 + i(v.xdut.xstage.vsense_m4n_drain) i(v.xdut.xstage.vsense_m4n_source)
 tran $&step_limit $&stop_time
-wrdata currents.txt v(envelope) v(rfout) v(vdd) i(Vdd)
+wrdata currents.txt v(envelope) v(window) v(rfout) v(vdd) i(Vdd)
 + i(v.xdut.xstage.vsense_m1p_drain) i(v.xdut.xstage.vsense_m1p_source)
 + i(v.xdut.xstage.vsense_m2p_drain) i(v.xdut.xstage.vsense_m2p_source)
 + i(v.xdut.xstage.vsense_m3p_drain) i(v.xdut.xstage.vsense_m3p_source)

@@ -47,8 +47,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
-save v(envelope) v(drvp) v(drvn) v(rfout) v(vdd) i(Vdd)
+save v(envelope) v(window) v(drvp) v(drvn) v(rfout) v(vdd) i(Vdd)
 tran $&step_limit $&stop_time
-wrdata stage.txt v(envelope) v(drvp) v(drvn) v(rfout) v(vdd) i(Vdd)
+wrdata stage.txt v(envelope) v(window) v(drvp) v(drvn) v(rfout) v(vdd) i(Vdd)
 .endc
 .end

@@ -76,15 +76,15 @@ def sense_netlist(text):
     return "\n".join(lines) + "\n"
 
 
-def terminal_currents(data, start, frequency=power_post.FREQUENCY):
+def terminal_currents(data, start, cycles, frequency=power_post.FREQUENCY):
     """Average and RMS current of every stack terminal over one measured window, in mA."""
     time = column(data, "time")
     currents = {}
     for name in stack_devices():
         for terminal in TERMINALS:
             current = column(data, f"i(v.xdut.xstage.vsense_{name}_{terminal})")
-            average = mean(time, current, frequency, start, power_post.MEASURE_CYCLES)
-            square = mean(time, current ** 2, frequency, start, power_post.MEASURE_CYCLES)
+            average = mean(time, current, frequency, start, cycles)
+            square = mean(time, current ** 2, frequency, start, cycles)
             currents[(name, terminal)] = (1e3 * abs(average), 1e3 * math.sqrt(square))
     return currents
 
@@ -286,7 +286,7 @@ def measure(folder, gds):
     # Read every terminal at the first level at or above P1dB
     levels = power_post.sweep_levels(data, SOURCE_OHM)
     p1db, _, index = power_post.compression(levels)
-    currents = terminal_currents(data, levels[index]["start"])
+    currents = terminal_currents(data, levels[index]["start"], levels[index]["cycles"])
     worst = ratios(densities(currents, geometry))
     for key, (ratio, place) in sorted(worst.items()):
         print(f"electromigration: {key} at {ratio:.3f} of its limit, worst at {place}",

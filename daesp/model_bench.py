@@ -14,7 +14,6 @@ from daesp.model import Amplifier, Block, BlockCurve
 from daesp.waveform import MeasurementError, column, extremes, mean, phasor, read_wrdata
 
 FREQUENCY = power_post.FREQUENCY
-MEASURE_CYCLES = power_post.MEASURE_CYCLES
 
 # Block runs and the transistor sweep, each a deck and the file it writes
 RUNS = {
@@ -42,15 +41,15 @@ def levels(data, input_signal, output_signal):
     supply = column(data, "v(vdd)")
     supply_current = -column(data, "i(vdd)")
     rows = []
-    for start in power_post.level_windows(time[-1]):
-        low, high = extremes(time, envelope, FREQUENCY, start, MEASURE_CYCLES)
+    for start, cycles in power_post.level_windows(data):
+        low, high = extremes(time, envelope, FREQUENCY, start, cycles)
         if high - low > 1e-6 * max(high, 1e-9):
             raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
         rows.append((high,
-                     phasor(time, input_signal, FREQUENCY, start, MEASURE_CYCLES),
-                     phasor(time, output_signal, FREQUENCY, start, MEASURE_CYCLES),
-                     mean(time, supply, FREQUENCY, start, MEASURE_CYCLES)
-                     * mean(time, supply_current, FREQUENCY, start, MEASURE_CYCLES)))
+                     phasor(time, input_signal, FREQUENCY, start, cycles),
+                     phasor(time, output_signal, FREQUENCY, start, cycles),
+                     mean(time, supply, FREQUENCY, start, cycles)
+                     * mean(time, supply_current, FREQUENCY, start, cycles)))
     if len(rows) < 4:
         raise MeasurementError(f"only {len(rows)} whole levels in the run")
     envelope_peak, inputs, outputs, supply_w = (np.array(values) for values in zip(*rows))

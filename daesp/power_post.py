@@ -13,22 +13,35 @@ from daesp.waveform import MeasurementError, column, extremes, mean, phasor, rea
 FREQUENCY = 2.44e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
-FIRST_CYCLES = 100
-LEVEL_CYCLES = 50
-MEASURE_CYCLES = 10
 SIDES = ("p", "n")
 DEVICES = ("m1", "m2", "m3", "m4")
 
 
-def level_windows(stop_time, frequency=FREQUENCY):
-    """Start of the measured window of every whole level in the data."""
+def level_windows(data, frequency=FREQUENCY):
+    """Start and whole-cycle length of every measured window that v(window) marks.
+
+    The sweep schedule sets v(window) to 1 over the last cycles of each level.
+    ngspice interpolates it onto the sampling grid, so an edge may land one
+    sample late or early, and each edge is rounded to its whole cycle.
+    """
+    time = column(data, "time")
+    flag = column(data, "v(window)")
+    if np.any((flag < -0.01) | (flag > 1.01)):
+        raise MeasurementError("v(window) holds values outside 0 to 1")
+    inside = np.concatenate(([False], flag > 0.5, [False]))
+    edges = np.diff(inside.astype(int))
+    firsts = np.nonzero(edges == 1)[0]
+    lasts = np.nonzero(edges == -1)[0] - 1
     period = 1.0 / frequency
-    starts = [(FIRST_CYCLES - MEASURE_CYCLES) * period]
-    level_end = FIRST_CYCLES + LEVEL_CYCLES
-    while level_end * period <= stop_time * (1 + 1e-9):
-        starts.append((level_end - MEASURE_CYCLES) * period)
-        level_end += LEVEL_CYCLES
-    return starts
+    step = float(np.median(np.diff(time)))
+    windows = []
+    for first, last in zip(firsts, lasts):
+        start_cycle = round(time[first] / period)
+        stop_cycle = round((time[last] + step) / period)
+        if stop_cycle - start_cycle < 1:
+            raise MeasurementError(f"the window at {time[first]:.4g} s holds no whole cycle")
+        windows.append((start_cycle * period, stop_cycle - start_cycle))
+    return windows
 
 
 def stack_nodes(side):
@@ -56,15 +69,15 @@ def sweep_levels(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
     supply = column(data, "v(vdd)")
     supply_current = -column(data, "i(vdd)")
     levels = []
-    for start in level_windows(time[-1], frequency):
-        amplitude_low, amplitude_high = extremes(time, envelope, frequency, start, MEASURE_CYCLES)
+    for start, cycles in level_windows(data, frequency):
+        amplitude_low, amplitude_high = extremes(time, envelope, frequency, start, cycles)
         if amplitude_high - amplitude_low > 1e-6 * max(amplitude_high, 1e-9):
             raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
         input_w = available_power(amplitude_high, source_ohm)
-        output_w = load_power(phasor(time, output, frequency, start, MEASURE_CYCLES), LOAD_OHM)
-        supply_a = mean(time, supply_current, frequency, start, MEASURE_CYCLES)
-        supply_w = mean(time, supply, frequency, start, MEASURE_CYCLES) * supply_a
-        levels.append({"start": start, "input_w": input_w, "output_w": output_w,
+        output_w = load_power(phasor(time, output, frequency, start, cycles), LOAD_OHM)
+        supply_a = mean(time, supply_current, frequency, start, cycles)
+        supply_w = mean(time, supply, frequency, start, cycles) * supply_a
+        levels.append({"start": start, "cycles": cycles, "input_w": input_w, "output_w": output_w,
                        "supply_a": supply_a, "supply_w": supply_w})
     if len(levels) < 3:
         raise MeasurementError(f"only {len(levels)} whole levels in the sweep")
@@ -144,20 +157,20 @@ def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY, outputs_dbm=()):
             figures[f"{quantity}_{label}dbm_{unit}"] = number
 
     # Read stack voltages at the first level at or above the compression input
-    first = levels[0]["start"]
-    at_p1db = levels[index]["start"]
+    first, first_cycles = levels[0]["start"], levels[0]["cycles"]
+    at_p1db, cycles = levels[index]["start"], levels[index]["cycles"]
     peaks, swings, quiescent, reverse = {}, {}, {}, {}
     for name, vds in voltages.items():
-        low, high = extremes(time, vds, frequency, at_p1db, MEASURE_CYCLES)
+        low, high = extremes(time, vds, frequency, at_p1db, cycles)
         peaks[name] = high
-        swings[name] = abs(phasor(time, vds, frequency, at_p1db, MEASURE_CYCLES))
-        quiescent[name] = mean(time, vds, frequency, first, MEASURE_CYCLES)
+        swings[name] = abs(phasor(time, vds, frequency, at_p1db, cycles))
+        quiescent[name] = mean(time, vds, frequency, first, first_cycles)
         # Each well junction of M2 to M4 is reverse-biased by the device's Vds
         # (p-well to deep n-well) and by its drain voltage (deep n-well to substrate).
         if not name.startswith("m1"):
             drain = sum(voltages[other + name[-1]] for other in DEVICES[:DEVICES.index(name[:2]) + 1])
             reverse[name + "_pwell"] = low
-            reverse[name + "_dnwell"] = extremes(time, drain, frequency, at_p1db, MEASURE_CYCLES)[0]
+            reverse[name + "_dnwell"] = extremes(time, drain, frequency, at_p1db, cycles)[0]
     figures["vds_peak_v"] = worst(peaks)[1]
     for device in DEVICES:
         figures[f"vds_peak_{device}_v"] = max(peaks[device + side] for side in SIDES)
@@ -167,7 +180,28 @@ def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY, outputs_dbm=()):
         figures[f"swing_share_{device}"] = float(np.mean(
             [swings[device + side] / total[side] for side in SIDES]))
     figures["well_reverse_min_v"] = worst(reverse, highest=False)[1]
+    figures.update(drains(data, frequency, at_p1db, cycles))
     return figures
+
+
+def drains(data, frequency, start, cycles):
+    """DC level and balance of the two drains over one measured window.
+
+    drain_dc_v is the mean of both drains' DC. drain_balance is the amplitude
+    of the common-mode f0 voltage, (vp + vn)/2, over that of half the
+    differential f0 voltage, (vp - vn)/2, which is each side's own swing when
+    the two are balanced.
+    """
+    time = column(data, "time")
+    positive = column(data, "v(rfout_p)")
+    negative = column(data, "v(rfout_n)")
+    common = abs(phasor(time, (positive + negative) / 2, frequency, start, cycles))
+    half_differential = abs(phasor(time, (positive - negative) / 2, frequency, start, cycles))
+    if half_differential <= 0:
+        raise MeasurementError("the drains carry no differential f0 swing")
+    return {"drain_dc_v": 0.5 * (mean(time, positive, frequency, start, cycles)
+                                 + mean(time, negative, frequency, start, cycles)),
+            "drain_balance": common / half_differential}
 
 
 def main(argv=None):

@@ -78,7 +78,7 @@ def current_data(average=0.010, peak=0.020, hot=""):
 
 def test_average_and_rms_of_a_terminal():
     print("reading 10 mA of DC and a 20 mA sine")
-    currents = electromigration.terminal_currents(current_data(), 100 / FREQUENCY)
+    currents = electromigration.terminal_currents(current_data(), 100 / FREQUENCY, 10)
     average, rms = currents[("m3p", "drain")]
     assert average == pytest.approx(10.0, rel=1e-3)
     assert rms == pytest.approx(math.sqrt(10.0 ** 2 + 20.0 ** 2 / 2), rel=1e-3)
@@ -88,7 +88,7 @@ def test_missing_terminal_fails():
     data = current_data()
     del data["i(v.xdut.xstage.vsense_m4n_source)"]
     with pytest.raises(MeasurementError):
-        electromigration.terminal_currents(data, 100 / FREQUENCY)
+        electromigration.terminal_currents(data, 100 / FREQUENCY, 10)
 
 
 def uniform_geometry():

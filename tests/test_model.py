@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from daesp import model_bench, power_post
+from synthetic_schedule import timing
 from daesp.model import Amplifier, Block, BlockCurve
 from daesp.waveform import MeasurementError
 
@@ -128,19 +129,14 @@ def test_missing_and_garbled_records_fail(tmp_path):
 def synthetic_block_run(gain=3.0, degrees=-30.0, levels=6):
     """Driver block data whose drain voltage is the generator times a known complex gain."""
     frequency = power_post.FREQUENCY
-    period = 1 / frequency
-    total = power_post.FIRST_CYCLES + power_post.LEVEL_CYCLES * (levels - 1) + 1
-    time = np.arange(total * 64) * period / 64
-    cycles = time / period
-    index = np.where(cycles < power_post.FIRST_CYCLES, 0,
-                     np.minimum((cycles - power_post.FIRST_CYCLES) // power_post.LEVEL_CYCLES + 1,
-                                levels - 1)).astype(int)
+    time, index, flag = timing(frequency, levels)
     envelope = 0.01 * 2.0 ** index
     phase = 2 * math.pi * frequency * time + math.radians(degrees)
     drain = gain * envelope * np.sin(phase)
     return {
         "time": time,
         "v(envelope)": envelope,
+        "v(window)": flag,
         "v(drvp)": 3.3 + 0.5 * drain,
         "v(drvn)": 3.3 - 0.5 * drain,
         "v(vdd)": np.full_like(time, 3.3),

@@ -7,6 +7,7 @@ import pytest
 
 from daesp import power_post
 from daesp.waveform import MeasurementError
+from synthetic_schedule import timing
 
 FREQUENCY = power_post.FREQUENCY
 LEVELS = 12
@@ -19,13 +20,7 @@ def schedule():
 
 def synthetic_sweep(gain_db=20.0, knee_dbm=-6.0, supply=3.3, current=0.02, drop=0.0):
     """Sweep data whose gain falls 1 dB per dB of input above a knee."""
-    period = 1.0 / FREQUENCY
-    total = power_post.FIRST_CYCLES + power_post.LEVEL_CYCLES * (LEVELS - 1) + 1
-    time = np.arange(total * 64) * period / 64
-    cycles = time / period
-    index = np.where(cycles < power_post.FIRST_CYCLES, 0,
-                     np.minimum((cycles - power_post.FIRST_CYCLES) // power_post.LEVEL_CYCLES + 1,
-                                LEVELS - 1)).astype(int)
+    time, index, flag = timing(FREQUENCY, LEVELS)
     input_dbm = np.array(schedule())[index]
     gain = gain_db - np.clip(input_dbm - knee_dbm, 0, None)
     source_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (input_dbm / 10))
@@ -36,6 +31,7 @@ def synthetic_sweep(gain_db=20.0, knee_dbm=-6.0, supply=3.3, current=0.02, drop=
     data = {
         "time": time,
         "v(envelope)": source_peak,
+        "v(window)": flag,
         "v(rfout)": output_peak * np.sin(phase),
         "v(vdd)": np.full_like(time, supply),
         "i(Vdd)": -np.full_like(time, current),
@@ -107,8 +103,9 @@ def test_sweep_at_another_carrier():
     figures = power_post.measure(data, frequency=2.40e9)
     assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
     assert figures["gain_small_db"] == pytest.approx(20.0, abs=0.01)
-    # Read at 2.44 GHz, the windows hold no whole cycles and P1dB reads 0.4 dB low
-    assert abs(power_post.measure(data)["p1db_dbm"] - 14.0) > 0.2
+    # Read at 2.44 GHz, the marked windows round to the wrong cycles and take in a ramp
+    with pytest.raises(MeasurementError):
+        power_post.measure(data)
 
 
 def test_figures_at_output_powers():
@@ -126,11 +123,7 @@ def test_figures_at_output_powers():
 def test_output_point_interpolates_between_levels():
     print("reading a sweep whose supply current rises level by level")
     data = synthetic_sweep()
-    period = 1.0 / FREQUENCY
-    cycles = data["time"] / period
-    index = np.where(cycles < power_post.FIRST_CYCLES, 0,
-                     np.minimum((cycles - power_post.FIRST_CYCLES) // power_post.LEVEL_CYCLES + 1,
-                                LEVELS - 1)).astype(int)
+    _, index, _ = timing(FREQUENCY, LEVELS)
     # 1 mA more at every level, so 9 dBm of output (input -11 dBm) lies between 4.5 and 5.5 mA over 20 mA
     data["i(Vdd)"] = -(0.02 + 1e-3 * index)
     figures = power_post.measure(data, outputs_dbm=(9.0,))
@@ -148,3 +141,59 @@ def test_output_power_below_the_first_level_fails():
     print("asking for -10 dBm from a sweep that starts at 0 dBm of output")
     with pytest.raises(MeasurementError):
         power_post.measure(synthetic_sweep(), outputs_dbm=(-10.0,))
+
+
+def test_windows_follow_the_marker():
+    print("reading windows of 4 cycles from levels of 100, 36 and 36 cycles")
+    time, _, flag = timing(FREQUENCY, 3, first=100, level=36, measure=4)
+    windows = power_post.level_windows({"time": time, "v(window)": flag})
+    period = 1.0 / FREQUENCY
+    assert [cycles for _, cycles in windows] == [4, 4, 4]
+    assert [start / period for start, _ in windows] == pytest.approx([96, 132, 168])
+
+
+def test_missing_or_garbled_marker_fails():
+    data = synthetic_sweep()
+    del data["v(window)"]
+    with pytest.raises(MeasurementError):
+        power_post.measure(data)
+    data = synthetic_sweep()
+    data["v(window)"] = 2.0 * data["v(window)"]
+    with pytest.raises(MeasurementError):
+        power_post.measure(data)
+
+
+def unbalanced_sweep(common=0.25, dc=3.1):
+    """Sweep data whose drains carry a known DC and a known common-mode share."""
+    data = synthetic_sweep()
+    time = data["time"]
+    phase = 2 * math.pi * FREQUENCY * time
+    # Each side swings 1 V, and the common mode adds in phase on both
+    swing = np.sin(phase)
+    data["v(rfout_p)"] = dc + swing + common * np.cos(phase)
+    data["v(rfout_n)"] = dc - swing + common * np.cos(phase)
+    return data
+
+
+def test_drain_level_and_balance():
+    print("reading drains at 3.1 V with a common-mode f0 of 0.25 of each side's swing")
+    figures = power_post.measure(unbalanced_sweep())
+    assert figures["drain_dc_v"] == pytest.approx(3.1, abs=1e-6)
+    assert figures["drain_balance"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_balanced_drains_and_swapped_sides():
+    print("reading balanced drains, then the same with the sides swapped")
+    balanced = power_post.measure(unbalanced_sweep(common=0.0, dc=2.9))
+    assert balanced["drain_balance"] == pytest.approx(0.0, abs=1e-9)
+    assert balanced["drain_dc_v"] == pytest.approx(2.9, abs=1e-6)
+    data = unbalanced_sweep(common=0.1)
+    data["v(rfout_p)"], data["v(rfout_n)"] = data["v(rfout_n)"], data["v(rfout_p)"]
+    assert power_post.measure(data)["drain_balance"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_drains_without_differential_swing_fail():
+    data = synthetic_sweep()
+    data["v(rfout_n)"] = data["v(rfout_p)"].copy()
+    with pytest.raises(MeasurementError):
+        power_post.measure(data)
