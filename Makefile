@@ -6,7 +6,7 @@ PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 BLOCKS := power_stage driver bias_divider bias_generator
 MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test signoff plots layout packages extracted crossings frequency model-sweeps
+.PHONY: sweep-check sim test signoff plots layout packages extracted crossings frequency model-sweeps
 
 # Install the Python packages
 # pip runs only when an import fails, so that a machine that has them stays offline.
@@ -16,11 +16,20 @@ packages:
 	  $(PYTHON_PACKAGES)
 
 # Simulate every bench at one corner
+# Three benches run side by side, each ngspice on one thread and without the
+# mismatch samples. Each writes its own log, printed whole in bench order.
 sim: packages extracted
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	@mkdir -p build/sim && rm -f build/sim/failed
+	@echo "== Simulating $(BENCHES) at $(CORNER), three at a time"
+	@status=0; \
+	printf '%s\n' $(BENCHES) | xargs -P 3 -I BENCH sh -c \
+	  'signoff sim $(CONFIG) BENCH --corner $(CORNER) --samples 0 -j 1 \
+	    --out build/sim/BENCH >build/sim/BENCH.log 2>&1 || echo BENCH >>build/sim/failed' || status=1; \
+	for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; cat build/sim/$$bench.log; \
+	done; \
+	if [ -s build/sim/failed ]; then echo "== failed: $$(cat build/sim/failed)"; status=1; fi; \
+	rm -f build/sim/failed; exit $$status
 
 # Run the measurement tests
 test: packages
@@ -71,3 +80,7 @@ frequency: extracted packages
 # Sweep the model in two tones and in back-off outside CI
 model-sweeps: extracted packages
 	python3 scripts/model_sweeps.py
+
+# Hold a steady tone at the sweep's input P1dB outside CI
+sweep-check: extracted packages
+	python3 scripts/sweep_check.py

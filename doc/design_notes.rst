@@ -484,3 +484,105 @@ its first row verdict. signoff writes "met on the schematic" only while some
 cell is still a schematic, and "met:" once every cell has its extraction, so
 the crossings script's pattern took none of the new lines. The pattern now
 takes a verdict with or without its netlist, with a test case of the new form.
+
+Power sweep cost
+----------------
+
+Each power sweep held 53 levels in the high range, level 0 for 100 cycles and
+every later level for 50, with its last 10 cycles measured. Its levels in
+0.5 dB steps started at -14 dBm, 11 dB below the lowest input P1dB, and ran
+to +8 dBm, 9 dB above the highest. You now get the same figures at half the
+CPU time from the schedule below. The measured windows are marked in the data
+as v(window), which the post scripts read, so the schedule file alone holds
+the timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - levels
+     - level 0
+     - 2 dB levels
+     - 0.5 dB levels
+     - measured
+   * - high
+     - 36, -30 to +4 dBm
+     - 100 cycles
+     - 11 of 24 cycles, up to -8 dBm
+     - 24 of 36 cycles, -7.5 to +4 dBm
+     - last 4 cycles
+   * - low
+     - 37, -24 to +12 dBm
+     - 100 cycles
+     - 12 of 24 cycles, up to 0 dBm
+     - 24 of 36 cycles, 0.5 to 12 dBm
+     - last 4 cycles
+
+The settling came from the old sweep at tt, read cycle by cycle. After a
+0.5 dB step the output is 0.015 dB and the supply current 0.2 % low 20 cycles
+into the level, and 0.007 dB low after 30, so a 36-cycle level keeps its lag
+near 0.005 dB. The 2 dB levels below -8 dBm settle to 0.005 dB within 20
+cycles, because the bias hardly moves there. Level 0 sets the gain that P1dB
+is taken from and keeps its 100 cycles.
+
+The figures below are from one extracted high-range sweep of revision 8aeb03c
+and of the revision before it, both at tt (3.3 V) and ss_hot_high (3.0 V),
+with the four blocks extracted and merged. The CPU times are of the two tt
+decks rerun with ngspice by hand, side by side on one machine, one thread
+each. The steady tone holds the sweep's input P1dB for 600 cycles after 100
+cycles at -30 dBm (``make sweep-check``) and measures its last 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - old sweep
+     - new sweep
+     - steady tone
+   * - CPU time of one sweep at tt
+     - 75.4 s
+     - 36.8 s
+     -
+   * - P1dB at tt
+     - 16.371 dBm
+     - 16.359 dBm
+     - 16.382 dBm
+   * - PAE at P1dB at tt
+     - 27.999 %
+     - 27.976 %
+     - 28.027 %
+   * - P1dB at ss_hot_high
+     - 14.507 dBm
+     - 14.491 dBm
+     - 14.522 dBm
+   * - PAE at P1dB at ss_hot_high
+     - 24.393 %
+     - 24.357 %
+     - 24.432 %
+
+The new sweep stays within 0.02 dB of the old one in P1dB and 0.04 points in
+PAE, and within 0.04 dB of the tone. The tone itself still rises by 0.011 dB
+at tt and 0.015 dB at ss_hot_high between cycle 300 and cycle 600, so both
+sweeps read P1dB slightly low. Gain at 10 dBm of output now comes from 2 dB
+levels at tt and moved from 21.14 to 21.07 dB, and PAE there from 13.00 to
+13.17 %. Peak Vds at P1dB moved by at most 6 mV. The low range, the stage
+benches of the power_stage and bias_divider configurations, the model's block
+runs and the other corners have not been rerun on the new schedule.
+
+The post script also prints the drains at the first level at or above P1dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - what it is
+     - tt
+     - ss_hot_high
+   * - drain_dc_v
+     - mean DC of both drains
+     - 3.101 V
+     - 2.837 V
+   * - drain_balance
+     - common-mode f0 amplitude of (vp + vn)/2 over half the differential f0 amplitude of (vp - vn)/2
+     - 0.054
+     - 0.051

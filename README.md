@@ -48,7 +48,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 
 | command | what it does |
 |---|---|
-| `make sim` | draws and extracts the four blocks, then simulates every bench of the amplifier at typical, the model bench too, and prints its figures |
+| `make sim` | draws and extracts the four blocks, then simulates every bench of the amplifier once at typical without mismatch samples, three benches side by side, and prints each bench's figures in turn |
 | `make test` | runs the tests of the measurement code |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the four blocks into `build/layout/BLOCK.gds` and prints the well sizes of the stage and the replica |
@@ -56,6 +56,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make extracted BLOCKS="driver bias_divider"` | draws and extracts only the blocks named, and `make layout BLOCKS=...` only draws them |
 | `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
 | `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots |
+| `make sweep-check` | runs the high-range power sweep at tt and ss_hot_high and holds a steady tone at each sweep's input P1dB for 600 cycles, and prints both side by side |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the typical runs of the last whole `make signoff` |
 
