@@ -1,7 +1,7 @@
 * DAESP stand-in balance bench body
 
 * Hold the supply
-Vdd vdd 0 3.3
+Vdd vdd 0 {vdd}
 
 * Drive the drains differentially
 * Equal and opposite currents stand for the stack's outputs.

@@ -50,12 +50,11 @@ def measure(folder):
     print("standins_post: balance read at 2.44 GHz", file=sys.stderr)
 
     # Read each drain's common-mode load
-    positive = node(data, "common_p", harmonic) / COMMON_CURRENT
-    negative = node(data, "common_n", harmonic) / COMMON_CURRENT
-    if abs(positive - negative) > 1e-3 * max(abs(positive), abs(negative)):
-        raise MeasurementError("the two drains' common-mode loads differ")
-    figures["drain_common_ohm_2f0"] = abs(positive)
-    figures["drain_common_reactance_ohm_2f0"] = positive.imag
+    # A one-sided balun loads the two drains differently, so both are printed.
+    for side in ("p", "n"):
+        load = node(data, f"common_{side}", harmonic) / COMMON_CURRENT
+        figures[f"drain_common_ohm_2f0_{side}"] = abs(load)
+        figures[f"drain_common_reactance_ohm_2f0_{side}"] = load.imag
     print("standins_post: common-mode load read at 4.88 GHz", file=sys.stderr)
     return figures
 

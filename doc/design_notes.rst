@@ -485,6 +485,85 @@ cell is still a schematic, and "met:" once every cell has its extraction, so
 the crossings script's pattern took none of the new lines. The pattern now
 takes a verdict with or without its netlist, with a test case of the new form.
 
+Stand-in networks
+-----------------
+
+Each off-core element first set Q = 10 with a series resistance, and the 6 nH
+feed choke's 9.2 ohm carried each side's DC current. At ss_cold_high and
+3.6 V the drains fell from 3.57 V at idle to 3.36 V at P1dB, so no stress row
+saw 3.6 V. Every element that carries DC now takes its loss as a parallel
+Q w0 L (920 ohm across 6 nH) with 0.1 ohm in series, the DC resistance of a
+board chip choke of that size (``feed_inductor`` in the networks file).
+
+The lattice baluns were not balanced. Driven differentially at the drains,
+the output lattice leaves 0.105 of each side's swing in common mode and the
+input lattice 0.100 at the driver's inputs, and the two drains see different
+common-mode loads at 4.88 GHz (61.0 ohm with -58.9 ohm of reactance on one
+side, 60.8 ohm with -37.4 ohm on the other). The baluns that judge the rows
+are now centre-tapped transformers with Q = 10 windings and tuning
+capacitors, balanced by symmetry, with the output tap decoupled to ground.
+Each drain then sees 21.1 ohm of common-mode load at 4.88 GHz, almost all of
+it the primary's leakage. These figures are from ``standins`` and
+``standins_lattice`` at tt, which do not change with the corner. The lattice
+stays in ``power_lattice`` for the row ``vds_peak_lattice``.
+
+With the feed repaired the stress margin was gone. The figures below are
+``power_high``, ``power_lattice`` and the stage bench at ss_cold_high and
+3.6 V, and ``power_high`` at ff_cold_low and 85 C, with all four blocks
+extracted and the sweep of 53 levels. Each C4 size was tried by editing the
+capacitor's width and length in the run's extracted netlist, so the
+capacitance per area is the kit's at that corner but the wiring is that of
+the 5.09 um draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C4 half (um)
+     - chain, balanced
+     - chain, lattice
+     - stage alone
+     - ff, 85 C, 3.6 V
+     - PAE at ff, 85 C, 3.0 V
+   * - 5.09 (drawn before)
+     - 2.141 V
+     - 2.193 V
+     - 2.166 V
+     -
+     - 27.76 %
+   * - 4.3
+     - 1.952 V
+     -
+     -
+     -
+     -
+   * - 3.9
+     - 1.835 V
+     - 1.828 V
+     - 1.851 V
+     - 1.853 V
+     - 24.61 %
+   * - 3.6
+     - 1.736 V
+     - 1.769 V
+     - 1.785 V
+     - 1.860 V
+     - 23.83 %
+
+At 5.09 um M4 took 0.30 of the swing in the chain and M3 0.20. A smaller C4
+raises node 3's swing, which moves swing from M4 to M3. At 3.6 um M4 falls to
+0.20 and M1, with 0.29 to 0.35, sets the peak, so the stress stops falling
+while PAE goes on falling. C4 is now drawn at 3.9 um a half, about 33 fF, in
+the netlist and the layout script.
+
+On the re-extracted stage (``signoff sim`` of ``power_high`` at the five
+corners, sweep of 36 levels), the chain's peak Vds at 3.6 V is 1.807 V at
+ss_cold_high, 1.850 V at ff_cold_low and 85 C, PAE at ff, 85 C, 3.0 V with
+low passives is 24.35 % and at ss, 85 C, 3.0 V with low passives 24.46 %. The
+whole run of ``signoff/power_stage.toml`` gave the stage alone 1.835 V at
+worst (tt at 3.6 V). The core's differential mu is now 1.0044 and its
+common-mode mu 1.0082 at every corner, both at 0.1 GHz, where the chokes,
+lossless at DC, reflect almost all that reaches them.
+
 Power sweep cost
 ----------------
 

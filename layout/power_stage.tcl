@@ -21,7 +21,7 @@ set rows {0 22 40 58}
 set feeds {vb1 vg2 vg3 vg4}
 set bus_y {vb1 90 vg2 92 vg3 94 vg4 96}
 set resistor_x {112 109 106 103}
-set gate_caps {0 17.46 7.27 5.09}
+set gate_caps {0 17.46 7.27 3.9}
 set input_cap 22.22
 set ring_x 116
 set ring_bottom -16

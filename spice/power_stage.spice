@@ -45,14 +45,14 @@ XC2AP gate2_p vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, 
 XC2BP gate2_p vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
 XC3AP gate3_p vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
 XC3BP gate3_p vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
-XC4AP gate4_p vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
-XC4BP gate4_p vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
+XC4AP gate4_p vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut from 55 fF on the balanced balun for M4 to share evenly
+XC4BP gate4_p vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut from 55 fF on the balanced balun for M4 to share evenly
 XC2AN gate2_n vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
 XC2BN gate2_n vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46  $ C2 half 620 fF, equation gives 618 fF
 XC3AN gate3_n vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
 XC3BN gate3_n vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, equation gives 139 fF
-XC4AN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
-XC4BN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09  $ C4 half 55 fF, equation gives 76 fF
+XC4AN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut from 55 fF on the balanced balun for M4 to share evenly
+XC4BN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut from 55 fF on the balanced balun for M4 to share evenly
 
 * Stack the positive side
 XM1P node1_p gate1_p vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ about 40 mA peak a side at P1dB into 120 ohm, from 3.4 mA idle
