@@ -108,6 +108,49 @@ that k_driver guards. The neutralization check's lower bound,
 ``cneu_present``, finds no capacitance from either gate to the other drain
 under ``cneu_same_side``.
 
+The tank first set Q = 10 with a series 11.27 ohm in each half, which also
+carried the driver's DC current. Each half is now 7.35 nH with its DC
+resistance in series and a parallel 1137 ohm, which together give Q = 10 at
+2.44 GHz with the loss out of the DC path. The DC resistance is 0.1 ohm, about
+what a 7.5 nH 0402 wire-wound chip inductor has (0.13 ohm at most in one
+maker's table). An on-chip spiral of that size has a few ohms. The driver's
+lowest mu sits at 0.1 GHz, the lower edge of its span, where the tank is
+nearly a short across the drains and its DC resistance is most of the loss
+that they see. You can read what the driver needs of the integrator's tank
+inductor from the table. mu stays above 1 for every DC resistance tried, but
+its margin is the inductor's own loss at low frequency, about 0.035 of mu for
+each ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC resistance a half (ohm)
+     - mu_driver_differential
+     - mu_driver_common
+   * - 0.01
+     - 1.0014
+     - 1.0013
+   * - 0.1
+     - 1.0048
+     - 1.0047
+   * - 0.3
+     - 1.0125
+     - 1.0124
+   * - 1.0
+     - 1.0399
+     - 1.0398
+
+The figures are the worst corner, ss_hot_high, of the amplifier's five
+corners, on the extracted driver and stage (``signoff sim`` of
+``driver_stability`` with the driver's configuration and its two missing
+corners added, on revision dff35cc with the new tank). The other four corners
+read at most 0.0002 higher. The series tank gave 1.1108 and 1.0770 at
+ss_cold_high. With the new tank the chain peaks at 2.408 GHz at tt instead of
+2.417 GHz, with 20.13 dB at the peak, 20.03 dB at 2.44 GHz and 19.66 dB at
+2.48 GHz, against 20.06, 20.01 and 19.70 dB with the series tank (a 2.2 to
+2.7 GHz sweep of the ``sparams`` two-port, extracted, tt). The lower
+driver k rose from 2.32 to 2.81 at ss_cold_high.
+
 Power stage
 -----------
 
