@@ -44,7 +44,13 @@ Vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Sweep the stability span
 sp dec 40 1e8 1e10
 wrdata driver_sparams.txt S_1_1 S_2_1 S_3_1 S_4_1 S_1_2 S_2_2 S_3_2 S_4_2 S_1_3 S_2_3 S_3_3 S_4_3 S_1_4 S_2_4 S_3_4 S_4_4
+
+* Sweep the band for the reverse isolation
+sp lin 17 2.40e9 2.48e9
+wrdata driver_band.txt S_1_1 S_2_1 S_3_1 S_4_1 S_1_2 S_2_2 S_3_2 S_4_2 S_1_3 S_2_3 S_3_3 S_4_3 S_1_4 S_2_4 S_3_4 S_4_4
 .endc
 .end

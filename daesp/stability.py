@@ -78,3 +78,12 @@ def band_gain_db(network, low, high):
     if not np.any(inside):
         raise MeasurementError(f"no frequency point between {low} and {high} Hz")
     return float(np.min(20 * np.log10(np.abs(network.s[inside, 1, 0]))))
+
+
+def band_reverse_db(network, low, high):
+    """Highest reverse transmission |S12| in dB inside a band."""
+    inside = (network.f >= low) & (network.f <= high)
+    if not np.any(inside):
+        raise MeasurementError(f"no frequency point between {low} and {high} Hz")
+    with np.errstate(divide="ignore"):
+        return float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 1]))))
