@@ -363,6 +363,11 @@ The driver (``signoff/driver.toml``) is loaded by its tank and the extracted
 stage's input at the high-range bias. k_driver is the lower Rollett k of its
 differential and common-mode two-ports from 0.1 to 10 GHz, and the
 neutralization rows read each half's MIM and wiring from the extraction.
+s12_driver_differential is the largest differential |S12| from 2.40 to
+2.48 GHz, the isolation that the neutralization is for. The driver's table is
+from the whole run of revision 9d83e3d, whose tank has its loss in parallel
+and 0.1 ohm of DC resistance a half. The other tables on this page predate that
+tank.
 
 .. include:: datasheet_driver_table.rst
 

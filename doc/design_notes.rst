@@ -149,7 +149,8 @@ ss_cold_high. With the new tank the chain peaks at 2.408 GHz at tt instead of
 2.417 GHz, with 20.13 dB at the peak, 20.03 dB at 2.44 GHz and 19.66 dB at
 2.48 GHz, against 20.06, 20.01 and 19.70 dB with the series tank (a 2.2 to
 2.7 GHz sweep of the ``sparams`` two-port, extracted, tt). The lower
-driver k rose from 2.32 to 2.81 at ss_cold_high.
+driver k rose from 2.32 to 2.81 at ss_cold_high, and under ``feed_length_slip``
+from 0.52 to 0.63 there (``signoff run`` of the driver, revision 9d83e3d).
 
 Power stage
 -----------
