@@ -61,24 +61,26 @@ def device_voltages(data):
     return voltages
 
 
+def window_level(data, start, cycles, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
+    """Available input, output and supply of one measured window."""
+    time = column(data, "time")
+    amplitude_low, amplitude_high = extremes(time, column(data, "v(envelope)"), frequency,
+                                             start, cycles)
+    if amplitude_high - amplitude_low > 1e-6 * max(amplitude_high, 1e-9):
+        raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
+    output = phasor(time, column(data, "v(rfout)"), frequency, start, cycles)
+    supply_a = mean(time, -column(data, "i(vdd)"), frequency, start, cycles)
+    supply_w = mean(time, column(data, "v(vdd)"), frequency, start, cycles) * supply_a
+    return {"start": start, "cycles": cycles,
+            "input_w": available_power(amplitude_high, source_ohm),
+            "output_w": load_power(output, LOAD_OHM),
+            "supply_a": supply_a, "supply_w": supply_w}
+
+
 def sweep_levels(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY):
     """Window start, available input, output and supply of every whole level."""
-    time = column(data, "time")
-    envelope = column(data, "v(envelope)")
-    output = column(data, "v(rfout)")
-    supply = column(data, "v(vdd)")
-    supply_current = -column(data, "i(vdd)")
-    levels = []
-    for start, cycles in level_windows(data, frequency):
-        amplitude_low, amplitude_high = extremes(time, envelope, frequency, start, cycles)
-        if amplitude_high - amplitude_low > 1e-6 * max(amplitude_high, 1e-9):
-            raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
-        input_w = available_power(amplitude_high, source_ohm)
-        output_w = load_power(phasor(time, output, frequency, start, cycles), LOAD_OHM)
-        supply_a = mean(time, supply_current, frequency, start, cycles)
-        supply_w = mean(time, supply, frequency, start, cycles) * supply_a
-        levels.append({"start": start, "cycles": cycles, "input_w": input_w, "output_w": output_w,
-                       "supply_a": supply_a, "supply_w": supply_w})
+    levels = [window_level(data, start, cycles, source_ohm, frequency)
+              for start, cycles in level_windows(data, frequency)]
     if len(levels) < 3:
         raise MeasurementError(f"only {len(levels)} whole levels in the sweep")
     print(f"power_post: {len(levels)} levels measured", file=sys.stderr)

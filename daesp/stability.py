@@ -72,18 +72,20 @@ def mixed_mode(network):
     return differential, common
 
 
-def band_gain_db(network, low, high):
-    """Lowest transducer gain |S21|^2 in dB inside a band."""
-    inside = (network.f >= low) & (network.f <= high)
-    if not np.any(inside):
-        raise MeasurementError(f"no frequency point between {low} and {high} Hz")
-    return float(np.min(20 * np.log10(np.abs(network.s[inside, 1, 0]))))
-
-
-def band_reverse_db(network, low, high):
-    """Highest reverse transmission |S12| in dB inside a band."""
+def band_decibels(network, low, high, row, column):
+    """One S-parameter in dB at every point inside a band."""
     inside = (network.f >= low) & (network.f <= high)
     if not np.any(inside):
         raise MeasurementError(f"no frequency point between {low} and {high} Hz")
     with np.errstate(divide="ignore"):
-        return float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 1]))))
+        return 20 * np.log10(np.abs(network.s[inside, row, column]))
+
+
+def band_gain_db(network, low, high):
+    """Lowest transducer gain |S21|^2 in dB inside a band."""
+    return float(np.min(band_decibels(network, low, high, 1, 0)))
+
+
+def band_reverse_db(network, low, high):
+    """Highest reverse transmission |S12| in dB inside a band."""
+    return float(np.max(band_decibels(network, low, high, 0, 1)))

@@ -4,24 +4,17 @@ import sys
 
 from daesp import power_post, report
 from daesp.sweep import dbm, power_added_efficiency
-from daesp.waveform import MeasurementError, column, extremes, mean, phasor, read_wrdata
+from daesp.waveform import MeasurementError, read_wrdata
 
 EARLY_CYCLES = 300
 
 
 def window_figures(data, start, cycles, frequency=power_post.FREQUENCY):
-    """Available input and output power in dBm, supply power and PAE over one window."""
-    time = column(data, "time")
-    low, high = extremes(time, column(data, "v(envelope)"), frequency, start, cycles)
-    if high - low > 1e-6 * max(high, 1e-9):
-        raise MeasurementError(f"the source level moves inside the window at {start:.4g} s")
-    input_w = high ** 2 / (8 * power_post.SOURCE_OHM)
-    output_w = abs(phasor(time, column(data, "v(rfout)"), frequency, start, cycles)) ** 2 / (
-        2 * power_post.LOAD_OHM)
-    supply_w = (mean(time, column(data, "v(vdd)"), frequency, start, cycles)
-                * mean(time, -column(data, "i(vdd)"), frequency, start, cycles))
-    return {"input_dbm": dbm(input_w), "output_dbm": dbm(output_w),
-            "pae_pct": power_added_efficiency(output_w, input_w, supply_w)}
+    """Available input and output power in dBm, and PAE, over one window."""
+    level = power_post.window_level(data, start, cycles, frequency=frequency)
+    return {"input_dbm": dbm(level["input_w"]), "output_dbm": dbm(level["output_w"]),
+            "pae_pct": power_added_efficiency(level["output_w"], level["input_w"],
+                                              level["supply_w"])}
 
 
 def measure(data, frequency=power_post.FREQUENCY):
