@@ -608,6 +608,16 @@ worst (tt at 3.6 V). The core's differential mu is now 1.0044 and its
 common-mode mu 1.0082 at every corner, both at 0.1 GHz, where the chokes,
 lossless at DC, reflect almost all that reaches them.
 
+The whole run in ``.ci/run`` on a clean clone of revision 933f711, with the
+driver tank's loss also moved out of its DC path, gave 1.805 V at worst in
+the chain (ss_hot_high at 3.6 V), 1.847 V at ff, 85 C, 3.6 V, 1.793 V through
+the lattice, 1.835 V for the stage alone and PAE of 24.09 % at ff, 85 C, 3.0 V
+with low passives.
+
+The first stand-in post refused the lattice, because it required both drains
+to see the same common-mode load at 4.88 GHz, which a one-sided balun does not
+give. It now prints each drain's load.
+
 Power sweep cost
 ----------------
 

@@ -482,3 +482,109 @@ below are from the whole ``signoff run signoff/daesp.toml`` of revision
        which peaks the chain near 2.415 GHz at tt.
      - pae_hot_low_passives_ff 20.45 %, gain_hot_low_passives_ff 15.80 dB,
        and the driver's S12 in the design notes.
+
+Sixth review
+------------
+
+The landed drawn core was run on a clean clone, and the plan for linearity,
+sweep cost and the harmonic mode was read against the netlists, benches and
+the last whole run. The figures below are from ``.ci/run`` on a clean clone of
+revision 933f711, with all four blocks extracted, unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Each feed choke's Q = 10 loss was a series resistance that carried the
+       side's DC current, so the drains fell from 3.57 V at idle to 3.36 V at
+       P1dB at ss_cold_high and 3.6 V and no stress row saw the full supply.
+     - Blocking
+     - The chokes keep Q = 10 at f0 as a parallel resistance of Q w0 L (920
+       ohm across 6 nH) with 0.1 ohm of board DC resistance in series. The
+       driver tank's loss moved the same way (1137 ohm across 7.35 nH). C4
+       was cut from 55 to 33 fF halves to re-centre the stress, in netlist,
+       layout and fault patches.
+     - vds_peak 1.805 V at worst (ss_hot_high, 3.6 V), vds_peak_fast_hot
+       1.847 V, stage alone 1.835 V and divider stage 1.83 V at
+       ss_cold_high, 3.6 V. The power benches print drain_dc_v, 3.595 V at
+       P1dB on the stage bench at ss_cold_high, 3.6 V (``signoff sim``, this
+       session).
+   * - E2
+     - The lossy lattice baluns left a common-mode f0 voltage of about 0.23
+       of each side's swing at the drains, so M4 peaked 0.22 V higher on one
+       side than the other.
+     - Serious
+     - Balanced centre-tapped transformer baluns of Q = 10 elements judge
+       the rows, at the input and the output. The lattice stays for one
+       stress row at ss_cold_high and 3.6 V. The benches standins and
+       standins_lattice print each stand-in's balance at f0 and each drain's
+       common-mode load at 2f0, and the datasheet states what the core needs
+       of the integrator's balun.
+     - standin_output_balance and standin_input_balance 0, drain_balance_high
+       3e-5, common-mode load 21.1 ohm at 2f0 on the transformer and 61.0 and
+       60.8 ohm on the lattice (balance 0.105 and 0.100, standins_lattice
+       printed by ``signoff sim``, no row). vds_peak_lattice 1.793 V. The two
+       M4 peaks of the stage bench at ss_cold_high, 3.6 V both read 1.8347 V
+       (read from the sweep of this session's ``signoff sim``).
+   * - E3
+     - Holding the driver's phase still also removes the gain expansion that
+       holds PAE at ff, 85 C, 3.0 V with low passives.
+     - Serious
+     - Later work, with the linearity tries. The re-centred stress and the
+       repaired feeds took that PAE from 20.45 to 24.09 % without expansion
+       from a new element.
+     - pae_hot_low_passives_ff 24.09 %, pae_hot_low_passives_ss 24.26 %. Each
+       linearity try will record these crossing figures.
+   * - E4
+     - The core's differential mu, where over-neutralization shows, was
+       judged only at tt.
+     - Serious
+     - Rows on the differential mu in both ranges at the five corners, read
+       from the sparams runs that already ran. The doubled cross-coupling
+       fault comes with the cross-coupled capacitors, in later work.
+     - mu_differential_high and mu_differential_low, 1.0044 at worst, at
+       0.1 GHz, where the lossless chokes reflect almost all that reaches
+       them.
+   * - E5
+     - A 3f0 termination cannot reach the drains through their own
+       capacitance.
+     - Serious
+     - Later work, with the harmonic-tuned mode, which is beyond the
+       specification and not built.
+     - None yet.
+   * - E6
+     - The specification's driver slip, each CNEU on its own side's drain,
+       moves no k or mu row.
+     - Serious
+     - A project row on the driver's differential \|S12\| over 2.40 to 2.48
+       GHz, at most -36 dB, between the clean worst corner and the slip. The
+       k_driver fault entry stays a listed miss.
+     - s12_driver_differential -45.7 dB at worst (ss_cold_high), the fault
+       cneu_same_side_isolation caught at -24.4 dB, in ``signoff run
+       signoff/driver.toml``.
+   * - E7
+     - A clean clone's CI took 33 minutes of wall time and 222 CPU minutes,
+       most of it in the 53-level power sweeps.
+     - Serious
+     - The high-range sweep holds 36 levels with settling scaled to each
+       step, and ``make sweep-check`` holds a steady tone for 600 cycles at
+       the sweep's input P1dB at tt and ss_hot_high.
+     - One sweep at tt 36.8 against 75.4 CPU s, P1dB within 0.016 dB and PAE
+       within 0.036 points of the old sweep, within 0.031 dB of the steady
+       tone (hand runs on the networks of revision dff35cc). ``.ci/run`` took
+       14.6 minutes of wall time and 90 CPU minutes on 8 cores.
+   * - E8
+     - ``make sim`` ran the mismatch samples at tt, one bench after another,
+       and took 20 minutes from a fresh clone.
+     - Minor
+     - ``make sim`` runs each bench once at tt without samples, three benches
+       side by side.
+     - A fresh clone of revision ce54d85 with an empty HOME: 3.7 minutes of
+       wall time and 9.6 CPU minutes.

@@ -80,42 +80,50 @@ configuration and prints the pending list.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/daesp.toml` of
-revision 57e8595, on the extractions of all four blocks with their fingers
-merged and the estimated wire loads between them. The worst corner is over
-tt, ss_cold_low, ss_cold_high, ss_hot_high and ff_cold_low, and the stress
-rows run at 3.6 V at every corner. `doc/datasheet.rst` gives every corner.
+Every figure below comes from the whole `signoff run signoff/daesp.toml` in
+`.ci/run` on a clean clone of revision 933f711, on the extractions of all four
+blocks with their fingers merged and the estimated wire loads between them.
+Every figure at the 50 ohm ports passed the balanced transformer stand-ins.
+The worst corner is over tt, ss_cold_low, ss_cold_high, ss_hot_high and
+ff_cold_low, and the stress rows run at 3.6 V at every corner.
+`doc/datasheet.rst` still gives every corner of revision 57e8595, before the
+balanced stand-ins.
 
 | figure | limit | typical | worst corner | bench |
 |---|---|---|---|---|
-| high-range output P1dB | at least 12 dBm | 16.4 dBm | 14.5 dBm (ss_hot_high) | power_high |
-| low-range output P1dB | at least 3 dBm | 16.9 dBm | 15.2 dBm (ss_hot_high) | power_low |
-| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 19.7 dB | 18.0 dB (ss_hot_high) | sparams |
-| high-range PAE at P1dB | at least 20 % | 28.0 % | 24.4 % (ss_hot_high) | power_high |
-| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.79 V | 1.85 V (ss_cold_high) | power_high |
-| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.84 V | power_high |
-| lowest k, 0.1 to 10 GHz, high range | above 1 | 1677 | 275 (ff_cold_low) | sparams |
-| lowest k, 0.1 to 10 GHz, low range | above 1 | 2550 | 416 (ff_cold_low) | sparams |
+| high-range output P1dB | at least 12 dBm | 16.7 dBm | 14.5 dBm (ss_cold_low) | power_high |
+| low-range output P1dB | at least 3 dBm | 17.3 dBm | 15.5 dBm (ss_cold_low) | power_low |
+| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 21.5 dB | 19.7 dB (ss_hot_high) | sparams |
+| high-range PAE at P1dB | at least 20 % | 32.9 % | 28.0 % (ss_cold_low) | power_high |
+| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.79 V | 1.81 V (ss_hot_high) | power_high |
+| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.85 V | power_high |
+| peak Vds at 3.6 V through the lattice baluns | at most 2.0 V | | 1.79 V (ss_cold_high) | power_lattice |
+| drains' common-mode over differential f0 at P1dB | at most 0.05 | 0.00001 | 0.00003 (ss_cold_high) | power_high |
+| lowest k, 0.1 to 10 GHz, high range | above 1 | 2257 | 107 (ff_cold_low) | sparams |
+| lowest k, 0.1 to 10 GHz, low range | above 1 | 4126 | 171 (ss_cold_high) | sparams |
+| differential mu, both ranges | above 1 | 1.0044 | 1.0044 (every corner, at 0.1 GHz) | sparams |
+| common-mode mu, both ranges | above 1 | 1.0082 | 1.0082 (every corner, at 0.1 GHz) | sparams |
 | low-range quiescent current, 20 mismatch samples | at most 9 mA | 6.25 to 6.96 mA | typical only | quiescent |
-| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 19.9 dB | 18.3 dB (ss_hot_high) | chain |
-| common-mode mu, high range | above 1 | 1.117 | 1.072 (ss_hot_high) | sparams |
-| common-mode mu, low range | above 1 | 1.116 | 1.076 (ss_cold_high) | sparams |
-| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.57 V | 1.71 V (ss_hot_high) | startup |
+| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 21.7 dB | 20.1 dB (ss_hot_high) | chain |
+| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.62 V | 1.76 V (ss_hot_high) | startup |
 | vb1 peak, 1 us supply ramp at 3.6 V | at most 0.95 V | 0.76 V | 0.84 V (ss_cold_high) | startup |
 | vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 0.30 % | 0.32 % (ss_hot_high) | bias_step |
 | stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.94 to 1.06 | typical only | quiescent |
-| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 20.5 % (ff), 21.4 % (ss) | power_high |
-| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 15.8 dB | sparams |
-| high-range gain, 2.40 to 2.48 GHz, 20 mismatch samples | at least 15 dB | | 17.0 to 18.4 dB (ss_hot_high) | sparams |
-| high-range P1dB and PAE, 20 mismatch samples | 12 dBm, 20 % | | 14.4 to 14.8 dBm, 24.2 to 24.7 % (ss_hot_high) | power_high |
-| model P1dB, high range (model) | at least 12 dBm | 16.5 dBm | 14.6 dBm (ss_hot_high) | model |
-| model P1dB minus transistor P1dB (model) | -0.5 to 0.5 dB | +0.09 dB | +0.14 dB (ss_cold_low) | model |
-| two-tone IMD3 at 6 dB back-off, stretch (model) | at most -30 dBc | -21.8 dBc | -21.8 dBc (tt) | model |
+| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 24.1 % (ff), 24.3 % (ss) | power_high |
+| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 17.5 dB | sparams |
+| high-range gain, 2.40 to 2.48 GHz, 20 mismatch samples | at least 15 dB | | 18.8 to 20.2 dB (ss_hot_high) | sparams |
+| high-range P1dB and PAE, 20 mismatch samples | 12 dBm, 20 % | | 14.6 to 15.1 dBm, 27.8 to 28.9 % (ss_hot_high) | power_high |
+| model P1dB, high range (model) | at least 12 dBm | 16.7 dBm | 14.5 dBm (ss_cold_low) | model |
+| model P1dB minus transistor P1dB (model) | -0.5 to 0.5 dB | -0.02 dB | +0.21 dB (ss_cold_high) | model |
+| two-tone IMD3 at 6 dB back-off, stretch (model) | at most -30 dBc | -23.0 dBc | -23.0 dBc (ff_cold_low) | model |
+
+The differential and common-mode mu sit at their lowest at 0.1 GHz, where the
+board chokes, lossless at DC, reflect almost all that reaches them.
 
 Every row is met except the stretch row on IMD3, which gates nothing and
 stands in `signoff/pending`. The run ends in `SIGNOFF OPEN` only because of
 the planted C2 and C4 swap, a listed miss: it moves the model's P1dB to
-13.49 dBm at worst, above 12 dBm, so its row cannot catch it.
+13.79 dBm at worst, above 12 dBm, so its row cannot catch it.
 
 Before the replica became four fingers, 20 mismatch samples at ss_hot_high
 spread the band gain over 16.3 to 19.3 dB, P1dB over 13.97 to 14.92 dBm and
@@ -123,20 +131,21 @@ PAE over 23.4 to 24.8 % (`signoff sim signoff/daesp.toml power_high sparams
 --corner ss_hot_high --samples 20`, extracted stage, schematic other blocks,
 revision 6ca9c93). The table gives the spread after.
 
-Each drawn block has its own configuration, whose whole run of the same
-revision simulates that block's extraction alone. Each is clean in Magic's
+Each drawn block has its own configuration, whose whole run in the same CI
+run simulates that block's extraction alone. Each is clean in Magic's
 rules and the KLayout deck and matches its schematic in netgen.
 
 | configuration | row | limit | tt | worst | verdict |
 |---|---|---|---|---|---|
-| `signoff/power_stage.toml` | peak Vds of the stage alone at its own P1dB, 3.6 V | at most 2.0 V | 1.89 V | 1.98 V (ss_cold_high) | SIGNOFF PASS |
+| `signoff/power_stage.toml` | peak Vds of the stage alone at its own P1dB, 3.6 V | at most 2.0 V | 1.83 V | 1.83 V (ss_cold_high) | SIGNOFF PASS |
 | | well capacitance over Magic's area value, lowest well | at least 1 | 1.196 | 1.196 | |
-| | electromigration, worst load over the LEF limit, 3.6 V, 85 C, P1dB | at most 1 | 0.64 | 0.64 (tt) | |
-| `signoff/driver.toml` | k_driver, lower k of the differential and common-mode two-ports | above 1 | 3.07 | 2.32 (ss_cold_high) | SIGNOFF OPEN, the listed fault |
-| | mu of the differential and common-mode two-ports | above 1 | 1.125, 1.094 | 1.111, 1.077 (ss_cold_high) | |
+| | electromigration, worst load over the LEF limit, 3.6 V, 85 C, P1dB | at most 1 | 0.59 | 0.59 (tt) | |
+| `signoff/driver.toml` | k_driver, lower k of the differential and common-mode two-ports | above 1 | 3.59 | 2.81 (ss_cold_high) | SIGNOFF OPEN, the listed fault |
+| | mu of the differential and common-mode two-ports | above 1 | 1.0049, 1.0048 | 1.0049 (ss_cold_high), 1.0048 (ss_cold_high) | |
+| | differential \|S12\|, 2.40 to 2.48 GHz | at most -36 dB | -68.8 dB | -45.7 dB (ss_cold_high) | |
 | | difference between the halves' extracted CNEU | at most 0.5 fF | 0.002 fF | 0.002 fF | |
 | | lower half's extracted CNEU | at least 20 fF | 26.9 fF | 22.9 fF (ff_cold_low) | |
-| `signoff/bias_divider.toml` | peak Vds with the drawn divider biasing the stage, 3.6 V | at most 2.0 V | 1.89 V | 1.98 V (ss_cold_high) | SIGNOFF PASS |
+| `signoff/bias_divider.toml` | peak Vds with the drawn divider biasing the stage, 3.6 V | at most 2.0 V | 1.83 V | 1.83 V (ss_cold_high) | SIGNOFF PASS |
 | `signoff/bias_generator.toml` | vb1 overshoot after a 10 % IREF step, both ranges | at most 10 % | 0.31 % | 0.32 % (ss_hot_high) | SIGNOFF PASS |
 | | M2 replica wells off their own net in the GDS | none | 0 | 0 | |
 
@@ -156,14 +165,15 @@ that it is a deliberate test bug.
 
 | fault | configuration | must fail | result in the whole runs of revision 57e8595 |
 |---|---|---|---|
-| `m4_gate_on_vg3`, M4's gates fed from vg3 in netlist and layout | daesp | vds_peak | caught, 2.46 V at ss_cold_high, 3.6 V |
-| `c4_left_out`, both halves of C4 left out of netlist and layout | daesp | model_p1db_high | caught, model P1dB 5.79 dBm at ss_cold_high |
-| `c2_c4_swap`, C2 and C4 sizes swapped in netlist and layout | daesp | model_p1db_high | listed miss, model P1dB 13.49 dBm at worst (ss_hot_high) |
+| `m4_gate_on_vg3`, M4's gates fed from vg3 in netlist and layout | daesp | vds_peak | caught, 2.26 V at ss_cold_high, 3.6 V |
+| `c4_left_out`, both halves of C4 left out of netlist and layout | daesp | model_p1db_high | caught, model P1dB 7.54 dBm at ss_cold_high |
+| `c2_c4_swap`, C2 and C4 sizes swapped in netlist and layout | daesp | model_p1db_high | listed miss, model P1dB 13.79 dBm at worst (ss_hot_high) |
 | `c3_half_open`, one half of C3 unconnected in the layout | power_stage | lvs | caught |
 | `m3_ring_on_source`, M3's deep n-well ring on its source | power_stage | well_ties | caught |
-| `cneu_same_side`, each CNEU on its own side's drain in netlist and layout | driver | k_driver | listed miss, k_driver 2.32 at worst, as without the fault |
+| `cneu_same_side`, each CNEU on its own side's drain in netlist and layout | driver | k_driver | listed miss, k_driver 2.81 at worst, as without the fault |
+| `cneu_same_side_isolation`, the same patch | driver | s12_driver_differential | caught, -24.4 dB at ss_cold_high |
 | `cneu_same_side_present`, the same patch | driver | cneu_present | caught, 0 fF across |
-| `feed_length_slip`, gate feeds ten times too long in netlist and layout | driver | k_driver | caught, 0.53 at ss_cold_high |
+| `feed_length_slip`, gate feeds ten times too long in netlist and layout | driver | k_driver | caught, 0.63 at ss_cold_high |
 | `r1_unit_shorted`, one R1 unit shorted in the layout | bias_divider | lvs | caught |
 | `replica_ring_on_vss`, the M2 replica's ring on vss in the layout | bias_generator | replica_well_ties | caught |
 
@@ -211,9 +221,21 @@ generator.
 
 CI (`.ci/run`) runs these five whole runs one after the other, after
 `make test` and `make extracted`. `.ci/run` on a clean clone of revision
-14cd16c, with an empty HOME, took 21.2 minutes of wall time and 145 CPU
-minutes on 8 cores and exited 0. Its daesp run gave every row the same value
-as the whole run of revision 57e8595.
+933f711, with an empty HOME, took 14.6 minutes of wall time and 90 CPU
+minutes (user and system) on 8 cores and exited 0, with daesp and driver
+ending SIGNOFF OPEN on listed items only and the other three SIGNOFF PASS.
+The tables above are from the revisions they name and were not rerun since.
+
+`make sim` on a fresh clone of revision ce54d85, with an empty HOME, took 3.7
+minutes of wall time and 9.6 CPU minutes (user and system) on 8 cores, three
+benches side by side.
+
+One high-range power sweep at tt now holds 36 levels instead of 53 and took
+36.8 CPU seconds against 75.4 s before, from the two decks rerun by hand side
+by side on one machine on the networks of revision dff35cc. Its P1dB moved by
+at most 0.016 dB and its PAE by at most 0.036 points at tt and ss_hot_high,
+and its P1dB stays within 0.031 dB of a steady tone held for 600 cycles
+(`make sweep-check`). The design notes give the table.
 
 At revision 7bb7424 one power_high sweep at tt took 780 s on Magic's own
 extraction of the stage against 47 s on the merged netlist, and their figures
