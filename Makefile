@@ -2,11 +2,13 @@
 CONFIG := signoff/daesp.toml
 BENCHES := power_high power_low sparams quiescent chain bias_step startup model
 CORNER := tt
+# The model's worst corner for IMD3 at back-off in the last whole run
+MODEL_WORST_CORNER := ff_cold_low
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 BLOCKS := power_stage driver bias_divider bias_generator
 MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sweep-check sim test signoff plots layout packages extracted crossings frequency model-sweeps
+.PHONY: sweep-check sim test signoff plots layout packages extracted crossings frequency model-sweeps two-tone
 
 # Install the Python packages
 # pip runs only when an import fails, so that a machine that has them stays offline.
@@ -80,6 +82,14 @@ frequency: extracted packages
 # Sweep the model in two tones and in back-off outside CI
 model-sweeps: extracted packages
 	python3 scripts/model_sweeps.py
+
+# Measure two-tone IMD3 on transistors beside the model outside CI
+# Runs tt and MODEL_WORST_CORNER. TWO_TONE_OUT=DIR puts the run folders
+# elsewhere than build/two_tone. The script extracts the blocks itself, so
+# that the time in its record covers the whole target.
+two-tone: packages
+	python3 scripts/two_tone.py --extract --corners tt $(MODEL_WORST_CORNER) \
+	  --out $(or $(TWO_TONE_OUT),build/two_tone)
 
 # Hold a steady tone at the sweep's input P1dB outside CI
 sweep-check: extracted packages

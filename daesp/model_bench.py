@@ -22,6 +22,11 @@ RUNS = {
     "chain": ("benches/power_high.sp", "sweep.txt"),
 }
 
+# ngspice runs at a time
+# MODEL_BENCH_JOBS lowers it, so that a sweep outside CI that runs several
+# corners side by side keeps its own count of simulations.
+JOBS_VARIABLE = "MODEL_BENCH_JOBS"
+
 
 def simulate(name, folder, header, netlist):
     """Run one of the model's decks in its own folder and return the data it wrote."""
@@ -136,6 +141,14 @@ def read_record(path):
     return blocks, transistors
 
 
+def jobs():
+    """How many of the three decks run side by side."""
+    text = os.environ.get(JOBS_VARIABLE, str(len(RUNS)))
+    if not text.isdigit() or not 1 <= int(text) <= len(RUNS):
+        raise MeasurementError(f"{JOBS_VARIABLE}={text!r} is not a count from 1 to {len(RUNS)}")
+    return int(text)
+
+
 def measure(folder):
     """Run the three simulations, fit the model and print its figures."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -144,7 +157,7 @@ def measure(folder):
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
 
     # Run the three decks side by side, each ngspice on one thread
-    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         paths = {name: pool.submit(simulate, name, folder, header, netlist) for name in RUNS}
         data = {name: read_wrdata(path.result()) for name, path in paths.items()}
 
