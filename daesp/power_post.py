@@ -1,6 +1,7 @@
 """Power sweep figures from the sweep waveform of a power bench."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -15,6 +16,7 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 SIDES = ("p", "n")
 DEVICES = ("m1", "m2", "m3", "m4")
+STANDINS = ("transformer", "lattice")
 
 
 def level_windows(data, frequency=FREQUENCY):
@@ -126,11 +128,12 @@ def at_output(levels, target_dbm):
     }
 
 
-def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY, outputs_dbm=()):
+def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY, outputs_dbm=(), standin=None):
     """Figures of one power sweep at the given carrier, from a source of the given resistance.
 
     outputs_dbm lists output powers at which gain, supply current and PAE are
-    also printed.
+    also printed. standin names the output balun that the sweep passed, and
+    only then are the 50 ohm port's harmonics printed, under its name.
     """
     time = column(data, "time")
     voltages = device_voltages(data)
@@ -183,6 +186,7 @@ def measure(data, source_ohm=SOURCE_OHM, frequency=FREQUENCY, outputs_dbm=()):
             [swings[device + side] / total[side] for side in SIDES]))
     figures["well_reverse_min_v"] = worst(reverse, highest=False)[1]
     figures.update(drains(data, frequency, at_p1db, cycles))
+    figures.update(harmonics(data, frequency, at_p1db, cycles, standin))
     return figures
 
 
@@ -206,6 +210,88 @@ def drains(data, frequency, start, cycles):
             "drain_balance": common / half_differential}
 
 
+def decibels(amplitude, reference, what):
+    """20 log10 of a voltage ratio, which must be a positive number."""
+    if not reference > 0:
+        raise MeasurementError(f"{what}: the fundamental is not a positive amplitude")
+    if not amplitude > 0:
+        raise MeasurementError(f"{what}: the harmonic is not a positive amplitude")
+    return 20.0 * math.log10(amplitude / reference)
+
+
+def harmonics(data, frequency, start, cycles, standin=None):
+    """Second and third harmonics at the drains and at the 50 ohm port over one window.
+
+    Every figure is 20 log10 of a ratio of peak voltage amplitudes at the same
+    node, from the DFT of whole cycles.
+
+    h2_drain_common_dbc is the 2f0 amplitude of the common-mode drain voltage
+    (vp + vn)/2 over the f0 amplitude of the differential drain voltage
+    vp - vn. h3_drain_differential_dbc is the 3f0 amplitude of vp - vn over
+    the f0 amplitude of vp - vn. These are the core's own figures, with the
+    second harmonic common mode and the third differential.
+
+    With standin given, h2_port_STANDIN_dbc and h3_port_STANDIN_dbc are the
+    2f0 and 3f0 amplitudes of v(rfout) over its f0 amplitude, at the 50 ohm
+    port behind that stand-in's output balun.
+
+    floor_drain_dbc and floor_port_STANDIN_dbc are the largest DFT bins of the
+    same window between f0 and 4f0 that are not harmonics, such as 2.5f0, of
+    the drains' common-mode and differential voltages over the differential
+    f0, and of v(rfout) over its f0. A periodic waveform carries nothing
+    there, so they bound what the sweep's settling and sampling add to a
+    harmonic.
+    """
+    time = column(data, "time")
+    positive = column(data, "v(rfout_p)")
+    negative = column(data, "v(rfout_n)")
+
+    # Read the drains
+    differential = positive - negative
+    common = (positive + negative) / 2
+    fundamental = abs(phasor(time, differential, frequency, start, cycles))
+    figures = {
+        "h2_drain_common_dbc": decibels(
+            abs(phasor(time, common, frequency, start, cycles, harmonic=2)), fundamental,
+            "drain common-mode 2f0"),
+        "h3_drain_differential_dbc": decibels(
+            abs(phasor(time, differential, frequency, start, cycles, harmonic=3)), fundamental,
+            "drain differential 3f0"),
+        "floor_drain_dbc": decibels(
+            max(between_harmonics(time, common, frequency, start, cycles),
+                between_harmonics(time, differential, frequency, start, cycles)),
+            fundamental, "drain floor"),
+    }
+    if standin is None:
+        return figures
+
+    # Read the 50 ohm port behind the named stand-in
+    if standin not in STANDINS:
+        raise MeasurementError(f"unknown stand-in {standin}, not one of {', '.join(STANDINS)}")
+    output = column(data, "v(rfout)")
+    port = abs(phasor(time, output, frequency, start, cycles))
+    for harmonic in (2, 3):
+        figures[f"h{harmonic}_port_{standin}_dbc"] = decibels(
+            abs(phasor(time, output, frequency, start, cycles, harmonic=harmonic)), port,
+            f"port {harmonic}f0")
+    figures[f"floor_port_{standin}_dbc"] = decibels(
+        between_harmonics(time, output, frequency, start, cycles), port, "port floor")
+    return figures
+
+
+def between_harmonics(time, value, frequency, start, cycles):
+    """Largest amplitude of the window's DFT bins between f0 and 4f0 that are not harmonics.
+
+    A window of n cycles resolves f0/n, so only a window of two cycles or more
+    has such bins.
+    """
+    if cycles < 2:
+        raise MeasurementError(f"a window of {cycles} cycle holds no bin between harmonics")
+    bins = [index / cycles for index in range(cycles + 1, 4 * cycles) if index % cycles]
+    return max(abs(phasor(time, value, frequency, start, cycles, harmonic=number))
+               for number in bins)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a power sweep")
     parser.add_argument("--source-ohm", type=float, default=SOURCE_OHM,
@@ -214,12 +300,14 @@ def main(argv=None):
                         help="carrier of the sweep in Hz, which sets the level windows")
     parser.add_argument("--at-output", type=float, nargs="+", default=[], metavar="DBM",
                         help="output powers at which gain, supply current and PAE are printed")
+    parser.add_argument("--standin", choices=STANDINS,
+                        help="the output balun that the bench passes, which names the port's harmonics")
     arguments = parser.parse_args(argv)
     if not arguments.frequency > 0:
         parser.error(f"the carrier must be a positive frequency, not {arguments.frequency}")
     return report.run("power_post", lambda folder: measure(
         read_wrdata(folder / "sweep.txt"), arguments.source_ohm, arguments.frequency,
-        arguments.at_output))
+        arguments.at_output, arguments.standin))
 
 
 if __name__ == "__main__":

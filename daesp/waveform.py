@@ -70,6 +70,8 @@ def column(data, name):
 
 def window(time, start, cycles, frequency):
     """Return the sample indices of a whole-cycle window."""
+    if not cycles >= 1 or cycles != int(cycles):
+        raise MeasurementError(f"a window of {cycles} cycles is not a whole number of cycles")
     period = 1.0 / frequency
     stop = start + cycles * period
     if start < time[0] - 1e-15 or stop > time[-1] + period * 1e-6:
@@ -92,21 +94,34 @@ def window(time, start, cycles, frequency):
     return selected
 
 
+def finite(value, selected, start):
+    """Samples of a window, which must all be finite."""
+    samples = value[selected]
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError(f"window from {start:.4g} s holds non-finite samples")
+    return samples
+
+
 def phasor(time, value, frequency, start, cycles, harmonic=1):
     """Complex amplitude of one harmonic over whole cycles (peak, not RMS)."""
     selected = window(time, start, cycles, frequency)
+    samples = finite(value, selected, start)
+
+    # Require more than two samples a cycle of the harmonic
+    if len(samples) <= 2 * harmonic * cycles:
+        raise MeasurementError(
+            f"window from {start:.4g} s holds too few samples for harmonic {harmonic}")
     omega = 2.0 * math.pi * frequency * harmonic
-    samples = value[selected]
     return 2.0 / len(samples) * np.sum(samples * np.exp(-1j * omega * time[selected]))
 
 
 def mean(time, value, frequency, start, cycles):
     """Average over whole cycles."""
     selected = window(time, start, cycles, frequency)
-    return float(np.mean(value[selected]))
+    return float(np.mean(finite(value, selected, start)))
 
 
 def extremes(time, value, frequency, start, cycles):
     """Lowest and highest sample over whole cycles."""
-    selected = window(time, start, cycles, frequency)
-    return float(value[selected].min()), float(value[selected].max())
+    samples = finite(value, window(time, start, cycles, frequency), start)
+    return float(samples.min()), float(samples.max())

@@ -197,3 +197,138 @@ def test_drains_without_differential_swing_fail():
     data["v(rfout_n)"] = data["v(rfout_p)"].copy()
     with pytest.raises(MeasurementError):
         power_post.measure(data)
+
+
+
+P1DB_LEVEL = 8  # the first level at or above the -5 dBm compression input
+
+
+def harmonic_sweep(floor=0.0):
+    """Sweep data whose drains and port carry known harmonics that grow level by level.
+
+    Each side swings 1 V at f0, so the differential f0 is 2 V. At level k the
+    common mode carries 0.01 (k + 1) V of 2f0 and the difference
+    0.002 (k + 1) V of 3f0. A differential 2f0 and a common-mode 3f0 of other
+    sizes catch a mode taken for the other. The port carries 2f0 at 0.001 and
+    3f0 at 0.05 of its own f0, and floor adds a 2.5f0 tone of that share of
+    f0 to the port and to the common mode.
+    """
+    data = synthetic_sweep()
+    time = data["time"]
+    _, index, _ = timing(FREQUENCY, LEVELS)
+    phase = 2 * math.pi * FREQUENCY * time
+    step = index + 1
+
+    # Build both drains from their modes
+    common = 3.0 + 0.01 * step * np.cos(2 * phase) + 0.03 * np.cos(3 * phase)
+    common = common + 2.0 * floor * np.sin(2.5 * phase)
+    differential = (2.0 * np.sin(phase) + 0.05 * np.sin(2 * phase)
+                    + 0.002 * step * np.sin(3 * phase))
+    data["v(rfout_p)"] = common + differential / 2
+    data["v(rfout_n)"] = common - differential / 2
+
+    # Add port harmonics beside its own f0, which keeps P1dB at 14 dBm
+    input_dbm = np.array(schedule())[index]
+    gain = 20.0 - np.clip(input_dbm + 6.0, 0, None)
+    peak = np.sqrt(2 * 50 * 1e-3 * 10 ** ((input_dbm + gain) / 10))
+    data["v(rfout)"] = data["v(rfout)"] + peak * (
+        1e-3 * np.cos(2 * phase) + 0.05 * np.sin(3 * phase) + floor * np.cos(2.5 * phase))
+    return data
+
+
+def test_known_harmonics_at_p1db():
+    print("reading a common-mode 2f0 and a differential 3f0 at the P1dB window")
+    figures = power_post.measure(harmonic_sweep(), standin="transformer")
+    assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
+    step = P1DB_LEVEL + 1
+    # 0.09 V of common-mode 2f0 and 0.018 V of differential 3f0 over 2 V of differential f0
+    assert figures["h2_drain_common_dbc"] == pytest.approx(
+        20 * math.log10(0.01 * step / 2.0), abs=0.01)
+    assert figures["h3_drain_differential_dbc"] == pytest.approx(
+        20 * math.log10(0.002 * step / 2.0), abs=0.01)
+    assert figures["h2_port_transformer_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["h3_port_transformer_dbc"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
+
+
+def test_harmonics_with_the_sides_swapped():
+    print("reading the same drains with p and n swapped")
+    data = harmonic_sweep()
+    straight = power_post.measure(data, standin="transformer")
+    data["v(rfout_p)"], data["v(rfout_n)"] = data["v(rfout_n)"], data["v(rfout_p)"]
+    swapped = power_post.measure(data, standin="transformer")
+    for name in ("h2_drain_common_dbc", "h3_drain_differential_dbc", "floor_drain_dbc"):
+        assert swapped[name] == pytest.approx(straight[name], abs=1e-9)
+    # 0.09 V of common-mode 2f0 over 2 V of differential f0
+    assert swapped["h2_drain_common_dbc"] == pytest.approx(-26.94, abs=0.01)
+
+
+def test_port_names_its_standin():
+    print("naming the port's harmonics by the lattice, and by no stand-in")
+    lattice = power_post.measure(harmonic_sweep(), standin="lattice")
+    assert lattice["h3_port_lattice_dbc"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
+    assert "h3_port_transformer_dbc" not in lattice
+    unnamed = power_post.measure(harmonic_sweep())
+    assert not any("port" in name for name in unnamed)
+    assert "h3_drain_differential_dbc" in unnamed
+    with pytest.raises(MeasurementError):
+        power_post.measure(harmonic_sweep(), standin="nokit")
+
+
+def test_floor_reads_a_tone_between_harmonics():
+    print("reading a 2.5f0 tone of 1e-4 of f0 at the port and the drains")
+    figures = power_post.measure(harmonic_sweep(floor=1e-4), standin="transformer")
+    assert figures["floor_port_transformer_dbc"] == pytest.approx(-80.0, abs=0.01)
+    assert figures["floor_drain_dbc"] == pytest.approx(-80.0, abs=0.01)
+    clean = power_post.measure(harmonic_sweep(), standin="transformer")
+    assert clean["floor_port_transformer_dbc"] < -200
+    assert clean["h2_port_transformer_dbc"] == pytest.approx(-60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["v(rfout_p)", "v(rfout_n)", "v(rfout)"])
+def test_harmonics_without_a_vector_fail(name):
+    data = harmonic_sweep()
+    del data[name]
+    with pytest.raises(MeasurementError):
+        power_post.measure(data, standin="transformer")
+    with pytest.raises(MeasurementError):
+        power_post.harmonics(data, FREQUENCY, 0.0, 10, standin="transformer")
+
+
+def test_harmonics_with_a_nan_fail():
+    print("reading drains and a port with one NaN inside the window")
+    data = harmonic_sweep()
+    time = data["time"]
+    sample = np.searchsorted(time, 5.5 / FREQUENCY)
+    for name in ("v(rfout_p)", "v(rfout)"):
+        garbled = dict(data)
+        garbled[name] = data[name].copy()
+        garbled[name][sample] = np.nan
+        with pytest.raises(MeasurementError):
+            power_post.harmonics(garbled, FREQUENCY, 0.0, 10, standin="transformer")
+
+
+def test_harmonics_over_less_than_a_cycle_fail():
+    print("reading harmonics over half a cycle, and from a marker shorter than a cycle")
+    data = harmonic_sweep()
+    with pytest.raises(MeasurementError):
+        power_post.harmonics(data, FREQUENCY, 0.0, 0.5)
+    with pytest.raises(MeasurementError):
+        power_post.harmonics(data, FREQUENCY, 0.0, 1)
+    time, _, _ = timing(FREQUENCY, LEVELS)
+    cycles = time * FREQUENCY
+    # Mark only 0.4 of the last cycle of each level
+    data["v(window)"] = (((cycles - 100) % 50 >= 49.6) & (cycles >= 100)).astype(float)
+    with pytest.raises(MeasurementError):
+        power_post.measure(data, standin="transformer")
+
+
+def test_harmonics_without_a_tone_fail():
+    print("reading drains without differential f0, and ratios of zero or NaN")
+    data = harmonic_sweep()
+    data["v(rfout_n)"] = data["v(rfout_p)"].copy()
+    with pytest.raises(MeasurementError):
+        power_post.harmonics(data, FREQUENCY, 0.0, 10)
+    # A ratio of zero must fail rather than print minus infinity
+    for amplitude, reference in ((0.0, 1.0), (1.0, 0.0), (float("nan"), 1.0)):
+        with pytest.raises(MeasurementError):
+            power_post.decibels(amplitude, reference, "test")

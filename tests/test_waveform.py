@@ -71,3 +71,28 @@ def test_read_wrdata(tmp_path):
 def test_bad_waveform_file_fails(name):
     with pytest.raises(MeasurementError):
         read_wrdata(CASES / name)
+
+
+@pytest.mark.parametrize("cycles", [0, 0.5, 2.5])
+def test_window_of_a_part_cycle_fails(cycles):
+    time, value = tone(0.5)
+    with pytest.raises(MeasurementError):
+        phasor(time, value, FREQUENCY, 0.0, cycles)
+
+
+@pytest.mark.parametrize("reader", [phasor, mean, extremes])
+def test_non_finite_sample_fails(reader):
+    time, value = tone(0.5)
+    value[100] = np.nan
+    with pytest.raises(MeasurementError):
+        reader(time, value, FREQUENCY, 0.0, 10)
+    # The same sample outside the window is not read
+    reader(time, value, FREQUENCY, 5 / FREQUENCY, 10)
+
+
+def test_harmonic_above_the_sampling_fails():
+    print("reading the fifth harmonic from 8 samples a cycle")
+    time, value = tone(0.5, points=8)
+    assert abs(phasor(time, value, FREQUENCY, 0.0, 10, harmonic=3)) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        phasor(time, value, FREQUENCY, 0.0, 10, harmonic=5)
