@@ -108,3 +108,56 @@ def test_operating_point_log_missing_fails(tmp_path):
     write_logs(tmp_path, ["tt"])
     with pytest.raises(SystemExit):
         datasheet_table.point_lines(tmp_path, ["tt", "ss_hot_high"])
+
+
+def write_harmonic_logs(folder, corners, lattice=("ss_cold_high_vdd_3.6",), skip=None):
+    """Power bench logs whose harmonics tell the bench and the corner apart."""
+    benches = [("power_high", "transformer", corners, -30.0), ("power_low", "transformer", corners, -40.0),
+               ("power_lattice", "lattice", lattice, -50.0)]
+    for bench, standin, runs, base in benches:
+        for index, run in enumerate(runs):
+            (folder / bench / run).mkdir(parents=True)
+            lines = ["power_post: 36 levels measured"]
+            for name, offset in (("h2_drain_common_dbc", 0.0), ("h3_drain_differential_dbc", -1.0),
+                                 ("floor_drain_dbc", -60.0), (f"h2_port_{standin}_dbc", -20.0),
+                                 (f"h3_port_{standin}_dbc", -2.0), (f"floor_port_{standin}_dbc", -61.0)):
+                if name != skip:
+                    lines.append(f"{name} = {base + offset - index}")
+            (folder / bench / run / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_harmonics_tables_name_each_standin(tmp_path):
+    print("reading the harmonics of two corners and one lattice run")
+    corners = ["tt", "ss_cold_high"]
+    write_harmonic_logs(tmp_path, corners)
+    drains = datasheet_table.harmonic_lines(tmp_path, corners, "drains")
+    assert drains[0][:3] == ["Stand-in", "Condition", "H2 common mode, high (dBc)"]
+    assert drains[1] == ["transformer", "tt", "-30.0", "-31.0", "-90.0", "-40.0", "-41.0", "-100.0"]
+    assert drains[2][:4] == ["transformer", "ss_cold_high", "-31.0", "-32.0"]
+    assert drains[3] == ["lattice", "ss_cold_high at 3.6 V", "-50.0", "-51.0", "-110.0",
+                         "not run", "not run", "not run"]
+    port = datasheet_table.harmonic_lines(tmp_path, corners, "port")
+    assert port[1][2:5] == ["-50.0", "-32.0", "-91.0"]
+    assert port[3][2:5] == ["-70.0", "-52.0", "-111.0"]
+    assert datasheet_table.condition_text("tt_temp_85_vdd_3.0", "tt") == "tt at 85 C, 3.0 V"
+
+
+def test_harmonics_missing_figure_fails(tmp_path):
+    corners = ["tt", "ss_cold_high"]
+    write_harmonic_logs(tmp_path, corners, skip="h3_port_lattice_dbc")
+    datasheet_table.harmonic_lines(tmp_path, corners, "drains")
+    with pytest.raises(SystemExit):
+        datasheet_table.harmonic_lines(tmp_path, corners, "port")
+
+
+def test_harmonics_without_a_lattice_run_fails(tmp_path):
+    corners = ["tt"]
+    write_harmonic_logs(tmp_path, corners, lattice=("ss_cold_high_vdd_3.6",))
+    with pytest.raises(SystemExit):
+        datasheet_table.harmonic_lines(tmp_path, corners, "drains")
+
+
+def test_harmonics_corner_log_missing_fails(tmp_path):
+    write_harmonic_logs(tmp_path, ["tt"])
+    with pytest.raises(SystemExit):
+        datasheet_table.harmonic_lines(tmp_path, ["tt", "ss_cold_high"], "drains")
