@@ -2,11 +2,13 @@
 
 .include $ROOT/benches/sweep_schedule.spice
 
+.include $ROOT/benches/power_circuit.spice
+
 * Signal generator
 Bgenerator generator 0 V = v(envelope)*sin(2*3.14159265358979*f0*time)
 
-* Chain behind 50 ohm
-.include $ROOT/benches/power_chain.spice
+* Load the port with 50 ohm
+Rload rfout 0 50
 
 .control
 set num_threads=1

@@ -35,8 +35,11 @@ Bramp ramp 0 V = min(time*f0/ramp_cycles, 1)
 Blow generator middle V = tone_peak*v(ramp)*sin(2*3.14159265358979*tone_low*time)
 Bhigh middle 0 V = tone_peak*v(ramp)*sin(2*3.14159265358979*tone_high*time)
 
-* Chain behind 50 ohm
-.include $ROOT/benches/power_chain.spice
+* Chain behind the generator's 50 ohm
+.include $ROOT/benches/power_circuit.spice
+
+* Load the port with 50 ohm
+Rload rfout 0 50
 
 .control
 set num_threads=1
