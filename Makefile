@@ -2,8 +2,8 @@
 CONFIG := signoff/daesp.toml
 BENCHES := power_high power_low sparams quiescent chain bias_step startup model
 CORNER := tt
-# The model's worst corner for IMD3 at back-off in the last whole run
-MODEL_WORST_CORNER := ff_cold_low
+# Corners of the model bench, among which make two-tone takes the worst IMD3
+TWO_TONE_MODEL_CORNERS := tt ss_cold_low ss_cold_high ss_hot_high ff_cold_low
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 BLOCKS := power_stage driver bias_divider bias_generator
 MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
@@ -84,11 +84,12 @@ model-sweeps: extracted packages
 	python3 scripts/model_sweeps.py
 
 # Measure two-tone IMD3 on transistors beside the model outside CI
-# Runs tt and MODEL_WORST_CORNER. TWO_TONE_OUT=DIR puts the run folders
-# elsewhere than build/two_tone. The script extracts the blocks itself, so
-# that the time in its record covers the whole target.
+# Runs the model bench at TWO_TONE_MODEL_CORNERS, then the transistors at tt
+# and at the corner with the model's highest IMD3. TWO_TONE_OUT=DIR puts the
+# run folders elsewhere than build/two_tone. The script extracts the blocks
+# itself, so that the time in its record covers the whole target.
 two-tone: packages
-	python3 scripts/two_tone.py --extract --corners tt $(MODEL_WORST_CORNER) \
+	python3 scripts/two_tone.py --extract --model-corners $(TWO_TONE_MODEL_CORNERS) \
 	  --out $(or $(TWO_TONE_OUT),build/two_tone)
 
 # Hold a steady tone at the sweep's input P1dB outside CI

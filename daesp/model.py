@@ -188,16 +188,17 @@ class Amplifier:
         output_point, input_point, _ = compression_point(input_dbm, output_dbm)
         return output_point, input_point
 
-    def two_tone(self, tone_peak):
+    def two_tone(self, tone_peak, samples=TWO_TONE_SAMPLES):
         """Output power of one tone and the larger IMD3 relative to it, in dBm and dBc.
 
         Two equal tones of generator peak tone_peak make the envelope
-        2 tone_peak cos(theta). The tones sit in FFT bins 1 and -1 and the
-        third-order products in bins 3 and -3.
+        2 tone_peak cos(theta), taken at samples points of one period. The
+        tones sit in FFT bins 1 and -1 and the third-order products in bins 3
+        and -3.
         """
-        theta = 2 * math.pi * np.arange(TWO_TONE_SAMPLES) / TWO_TONE_SAMPLES
+        theta = 2 * math.pi * np.arange(samples) / samples
         envelope = 2.0 * tone_peak * np.cos(theta)
-        spectrum = np.fft.fft(self.output(envelope)) / TWO_TONE_SAMPLES
+        spectrum = np.fft.fft(self.output(envelope)) / samples
         tone = max(abs(spectrum[1]), abs(spectrum[-1]))
         product = max(abs(spectrum[3]), abs(spectrum[-3]))
         if tone == 0:

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from daesp import power_post, report
+from daesp.model import Amplifier, Block, BlockCurve
 from daesp.sweep import available_power, dbm, load_power
 from daesp.waveform import MeasurementError, column, read_wrdata
 
@@ -113,8 +114,9 @@ def window_figures(data, start, centre=CENTRE, spacing=SPACING, window_beats=WIN
                    source_ohm=SOURCE_OHM, load_ohm=LOAD_OHM):
     """Input, output tones, IMD3 and bias means of one window of whole beats.
 
-    IMD3 is the larger third-order product over the larger output tone, as
-    the model gives it.
+    Each third-order product is read against its neighbouring tone, the lower
+    product at 2 f1 - f2 against f1 and the upper one at 2 f2 - f1 against f2,
+    and IMD3 is the worse of the two.
     """
     time = column(data, "time")
     duration = window_beats / spacing
@@ -137,9 +139,8 @@ def window_figures(data, start, centre=CENTRE, spacing=SPACING, window_beats=WIN
     # Read the output's tones and products
     output = {name: abs(value) for name, value in
               spectrum_lines(time, column(data, "v(rfout)"), start, duration, frequencies).items()}
-    tone = max(output["tone_low"], output["tone_high"])
-    imd3_low = ratio_db(output["product_low"], tone)
-    imd3_high = ratio_db(output["product_high"], tone)
+    imd3_low = ratio_db(output["product_low"], output["tone_low"])
+    imd3_high = ratio_db(output["product_high"], output["tone_high"])
     total_w = load_power(output["tone_low"], load_ohm) + load_power(output["tone_high"], load_ohm)
     input_w = float(np.mean([available_power(peak, source_ohm) for peak in tone_peaks]))
     figures = {
@@ -200,6 +201,29 @@ def measure(data, centre=CENTRE, spacing=SPACING, window_beats=WINDOW_BEATS,
                                          for node in BIAS_NODES)
     figures["window_start_beat"] = starts[-1] * spacing
     return figures
+
+
+def chain_amplifier(transistors, source_ohm=SOURCE_OHM, load_ohm=LOAD_OHM):
+    """A memoryless model fitted to the chain's own single-tone transistor sweep.
+
+    transistors holds the sweep's available input power and output power in
+    dBm and its output phase in degrees, as the model bench records them. The
+    whole chain is fitted as one block, the same way as the model fits the
+    driver and the stage, so that its two-tone IMD3 is what the chain's own
+    AM-AM and AM-PM give without memory.
+    """
+    try:
+        input_dbm, output_dbm, phase = (np.asarray(transistors[key], dtype=float) for key in
+                                        ("input_dbm", "output_dbm", "phase_degrees"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"the transistor sweep is not readable ({error})") from None
+    if not len(input_dbm) == len(output_dbm) == len(phase):
+        raise MeasurementError("the transistor sweep's columns differ in length")
+    generator = np.sqrt(8 * source_ohm * 1e-3 * 10 ** (input_dbm / 10))
+    output = np.sqrt(2 * load_ohm * 1e-3 * 10 ** (output_dbm / 10))
+    gain = output / generator * np.exp(1j * np.radians(phase))
+    curve = BlockCurve("chain", generator, gain, np.zeros(len(generator)))
+    return Amplifier([Block(curve)], source_ohm, load_ohm)
 
 
 def record_section(page):

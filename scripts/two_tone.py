@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from daesp import signoff_runs, two_tone  # noqa: E402
-from daesp.model import Amplifier, Block  # noqa: E402
+from daesp.model import TWO_TONE_SAMPLES, Amplifier, Block  # noqa: E402
 from daesp.model_bench import JOBS_VARIABLE, read_record  # noqa: E402
 from daesp.signoff_runs import FIGURE, STATEMENT, list_table as table, read_netlists  # noqa: E402
 from daesp.sweep import available_power, dbm  # noqa: E402
@@ -28,14 +28,15 @@ DECK = "benches/two_tone.sp"
 MODEL_CONFIG = "signoff/daesp.toml"
 BENCH = "two_tone"
 MODEL_BENCH = "model"
-CORNERS = ["tt", "ff_cold_low"]
+TYPICAL = "tt"
+MODEL_CORNERS = ["tt", "ss_cold_low", "ss_cold_high", "ss_hot_high", "ff_cold_low"]
 BLOCKS = ("power_stage", "driver", "bias_divider", "bias_generator")
 PAGE = "doc/model_sweeps.rst"
 MOST_JOBS = 2
 
 # Level search
-# The total output must come within TOLERANCE_DB of the model's P1dB less
-# BACKOFF_DB in at most MOST_RUNS runs a corner.
+# The total output must come within TOLERANCE_DB of the transistors' P1dB
+# less BACKOFF_DB in at most MOST_RUNS runs a corner.
 BACKOFF_DB = 6.0
 TOLERANCE_DB = 0.05
 MOST_RUNS = 4
@@ -44,13 +45,19 @@ MOST_RUNS = 4
 AGREEMENT_DB = 1.0
 SETTLED_DB = 0.05
 
+# The model's own two-tone figure, recomputed from its record, must match its printout
+REPRINT_DB = 0.01
+
+# Samples of the model's envelope in its check, eight times its own
+FINE_SAMPLES = 8 * TWO_TONE_SAMPLES
+
 # Figures that every run must print
-MODEL_FIGURES = ("p1db_dbm", "imd3_dbc", "transistor_p1db_dbm")
+MODEL_FIGURES = ("p1db_dbm", "imd3_dbc", "transistor_p1db_dbm", "fit_error_db", "fit_error_degrees")
 TWO_TONE_FIGURES = ("tone_input_dbm", "total_output_dbm", "imd3_dbc", "imd3_low_dbc",
                     "imd3_high_dbc", "imd3_drift_db", "bias_drift_mv", "window_start_beat")
 
-
 SCHEDULE = re.compile(r"^\.param ramp_cycles=(\d+) settle_beats=(\d+) saved_beats=(\d+)$", re.MULTILINE)
+ROW = re.compile(r"row \w+, \w+(?: on the [^:]+)?: \S+.* at \S+")
 
 
 def report(message):
@@ -92,16 +99,24 @@ class Run:
 
 @dataclass
 class Corner:
-    """The model bench and the level search at one corner."""
+    """The model bench and the level search at one corner.
+
+    parts splits the gap between the transistors and the model's printed
+    figure into the level, the model's blocks and what remains.
+    """
 
     name: str
     model_run: Run = None
-    model: dict = field(default_factory=dict)
+    record: str = ""
     target_dbm: float = math.nan
     start_dbm: float = math.nan
     steps: list = field(default_factory=list)
-    model_at_final_dbc: float = math.nan
+    parts: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+
+    @property
+    def model(self):
+        return self.model_run.figures if self.model_run else {}
 
     @property
     def final(self):
@@ -109,7 +124,8 @@ class Corner:
 
     @property
     def failed(self):
-        return bool(self.problems) or any(step.failed for step in self.steps)
+        return (bool(self.problems) or (self.model_run is not None and self.model_run.failed)
+                or any(step.failed for step in self.steps))
 
 
 def parse_output(run, text, status, wanted):
@@ -130,6 +146,12 @@ def parse_output(run, text, status, wanted):
                 run.figures = {pair.group(1): float(pair.group(2)) for pair in pairs}
             else:
                 run.problems.append(f"unparsed figure line: {line}")
+            continue
+
+        # Pass the rows' verdicts, which sign-off judges
+        if line.startswith("row "):
+            if not ROW.fullmatch(line):
+                run.problems.append(f"unparsed row line: {line}")
             continue
 
         # Read the netlist statement, refuse anything else
@@ -166,7 +188,8 @@ def check_netlists(run):
 def simulate(run, folder, wanted, environment=None):
     """Run one signoff sim call in its own folder and read what it printed."""
     folder.parent.mkdir(parents=True, exist_ok=True)
-    # Keep the printout beside the run folder, since signoff refuses a folder it did not write.
+
+    # Keep the printout beside the run folder, since signoff refuses a folder it did not write
     log = folder.parent / f"{folder.name}.out"
     run.command += ["--samples", "0", "-j", "1", "--out", str(folder)]
     started = time.monotonic()
@@ -181,17 +204,34 @@ def simulate(run, folder, wanted, environment=None):
     return check_netlists(run)
 
 
-def run_model(corner, out):
+def run_model(name, out):
     """The model bench at one corner, one ngspice at a time."""
-    folder = out / f"model.{corner}"
-    run = Run(bench=MODEL_BENCH, corner=corner,
-              command=["signoff", "sim", MODEL_CONFIG, MODEL_BENCH, "--corner", corner])
-    report(f"{corner}: running the model bench")
-    simulate(run, folder, MODEL_FIGURES, {JOBS_VARIABLE: "1"})
-    record = folder / "spec" / MODEL_BENCH / corner / "model_curves.json"
-    if not run.failed and not record.is_file():
-        run.problems.append(f"the model bench wrote no {record}")
-    return run, record
+    folder = out / f"model.{name}"
+    corner = Corner(name=name)
+    corner.model_run = Run(bench=MODEL_BENCH, corner=name,
+                           command=["signoff", "sim", MODEL_CONFIG, MODEL_BENCH, "--corner", name])
+    report(f"{name}: running the model bench")
+    simulate(corner.model_run, folder, MODEL_FIGURES, {JOBS_VARIABLE: "1"})
+    record = folder / "spec" / MODEL_BENCH / name / "model_curves.json"
+    if corner.model_run.failed:
+        report(f"{name}: the model bench failed: {'; '.join(corner.model_run.problems)}")
+    elif not record.is_file():
+        corner.model_run.problems.append(f"the model bench wrote no {record}")
+    else:
+        corner.record = str(record)
+        report(f"{name}: model IMD3 {corner.model['imd3_dbc']:.2f} dBc, model P1dB "
+               f"{corner.model['p1db_dbm']:.2f} dBm, transistor P1dB "
+               f"{corner.model['transistor_p1db_dbm']:.2f} dBm, "
+               f"{corner.model_run.cpu_seconds:.0f} s CPU")
+    return corner
+
+
+def worst_corner(corners):
+    """The corner whose model gives the highest IMD3, among those whose bench ran."""
+    ran = [corner for corner in corners if not corner.model_run.failed]
+    if not ran:
+        raise MeasurementError("no model bench ran")
+    return max(ran, key=lambda corner: corner.model["imd3_dbc"]).name
 
 
 def run_two_tone(corner, tone_dbm, number, out):
@@ -232,25 +272,47 @@ def judge(corner):
     return problems
 
 
-def run_corner(name, out):
-    """The model bench, then the level search, at one corner."""
-    corner = Corner(name=name)
+def gap_parts(model, amplifier, chain, transistor):
+    """Split the transistors' IMD3 less the model's printed figure into three parts.
+
+    level: the model read at the transistors' own total output, less its
+    printed figure at its own P1dB less the back-off. blocks: a memoryless
+    fit to the chain's single-tone transistor sweep, less the model's
+    cascade of block runs, both at that output. remainder: the transistors
+    less that chain fit. The three add up to the whole gap.
+    """
+    output = transistor["total_output_dbm"]
+    model_at_output = amplifier.two_tone(amplifier.tone_peak_for(output))[1]
+    chain_at_output = chain.two_tone(chain.tone_peak_for(output))[1]
+    backoff_peak = amplifier.tone_peak_for(model["p1db_dbm"] - BACKOFF_DB)
+    return {
+        "gap_db": transistor["imd3_dbc"] - model["imd3_dbc"],
+        "level_db": model_at_output - model["imd3_dbc"],
+        "blocks_db": chain_at_output - model_at_output,
+        "remainder_db": transistor["imd3_dbc"] - chain_at_output,
+        "model_at_output_dbc": model_at_output,
+        "chain_at_output_dbc": chain_at_output,
+        "model_reprinted_dbc": amplifier.two_tone(backoff_peak)[1],
+        "model_fine_dbc": amplifier.two_tone(backoff_peak, FINE_SAMPLES)[1],
+        "chain_fit_error_db": chain.blocks[0].error_db,
+        "chain_fit_error_degrees": chain.blocks[0].error_degrees,
+        "sides_db": transistor["imd3_low_dbc"] - transistor["imd3_high_dbc"],
+    }
+
+
+def search(corner, out):
+    """The level search at one corner whose model bench ran."""
+    name = corner.name
     try:
-        # Take P1dB and IMD3 from the model bench
-        model, record = run_model(name, out)
-        corner.model_run = model
-        if model.failed:
-            corner.problems += [f"model bench: {problem}" for problem in model.problems]
-            return corner
-        corner.model = model.figures
-        corner.target_dbm = model.figures["p1db_dbm"] - BACKOFF_DB
-        curves, _ = read_record(record)
+        # Aim at the transistors' P1dB less the back-off, starting from the model's level
+        corner.target_dbm = corner.model["transistor_p1db_dbm"] - BACKOFF_DB
+        curves, transistors = read_record(corner.record)
         amplifier = Amplifier([Block(curve) for curve in curves])
+        chain = two_tone.chain_amplifier(transistors)
         peak = amplifier.tone_peak_for(corner.target_dbm)
         corner.start_dbm = dbm(available_power(peak, two_tone.SOURCE_OHM))
-        report(f"{name}: model P1dB {model.figures['p1db_dbm']:.2f} dBm, target total output "
-               f"{corner.target_dbm:.2f} dBm, model IMD3 {model.figures['imd3_dbc']:.2f} dBc, "
-               f"model tone level {corner.start_dbm:.3f} dBm, {model.cpu_seconds:.0f} s CPU")
+        report(f"{name}: target total output {corner.target_dbm:.2f} dBm, model tone level "
+               f"{corner.start_dbm:.3f} dBm")
 
         # Search the tone level
         level = corner.start_dbm
@@ -269,78 +331,106 @@ def run_corner(name, out):
                 break
             level = next_level(corner.steps, corner.target_dbm)
 
-        # Judge the last run against the model
+        # Judge the last run and split its gap from the model
         if not corner.failed:
             corner.problems += judge(corner)
-            corner.model_at_final_dbc = amplifier.two_tone(amplifier.tone_peak_for(
-                corner.final.figures["total_output_dbm"]))[1]
+            corner.parts = gap_parts(corner.model, amplifier, chain, corner.final.figures)
+            reprint = corner.parts["model_reprinted_dbc"] - corner.model["imd3_dbc"]
+            if abs(reprint) > REPRINT_DB:
+                corner.problems.append(f"the model's record gives IMD3 {reprint:+.3f} dB from its "
+                                       "printed figure")
     except MeasurementError as error:
         corner.problems.append(str(error).splitlines()[0])
     return corner
 
 
-def difference(corner):
-    """Transistor IMD3 less the model's."""
-    return corner.final.figures["imd3_dbc"] - corner.model["imd3_dbc"]
+def agrees(corner):
+    return not corner.failed and abs(corner.parts["gap_db"]) <= AGREEMENT_DB
 
 
 def verdict(corner):
     """One sentence on whether the transistors and the model agree at a corner."""
     if corner.failed:
         return f"At {corner.name} the run failed: {'; '.join(corner.problems)}."
-    final = corner.final.figures
-    gap = difference(corner)
-    sides = final["imd3_low_dbc"] - final["imd3_high_dbc"]
+    final, parts = corner.final.figures, corner.parts
     text = (f"At {corner.name} the transistors give {final['imd3_dbc']:.2f} dBc against the "
             f"model's {corner.model['imd3_dbc']:.2f} dBc, ")
-    if abs(gap) <= AGREEMENT_DB:
-        text += f"so the two agree within {AGREEMENT_DB:g} dB ({gap:+.2f} dB)."
-    else:
-        worse = "worse" if gap > 0 else "better"
-        text += (f"{abs(gap):.2f} dB {worse} than the model, outside {AGREEMENT_DB:g} dB. "
-                 f"The model has no memory and gives equal products on both sides, while the "
-                 f"transistors' lower product lies {sides:+.2f} dB from the upper one, so that "
-                 f"much of the gap comes from the envelope's memory in the chain. The model "
-                 f"read at the transistors' own total output gives {corner.model_at_final_dbc:.2f} "
-                 "dBc.")
-    return text
+    if agrees(corner):
+        return text + f"so the two agree within {AGREEMENT_DB:g} dB ({parts['gap_db']:+.2f} dB)."
+    side = "worse" if parts["gap_db"] > 0 else "better"
+    return text + (f"{abs(parts['gap_db']):.2f} dB {side} than the model, outside "
+                   f"{AGREEMENT_DB:g} dB.")
 
 
-def section(corners, record):
+def reasons(corner):
+    """Sentences on where the gap at one corner comes from, from its own figures."""
+    final, parts = corner.final.figures, corner.parts
+    named = {"the level": parts["level_db"], "the model's blocks": parts["blocks_db"],
+             "the remainder": parts["remainder_db"]}
+    largest = max(named, key=lambda key: abs(named[key]))
+    return [
+        f"At {corner.name}, of the {parts['gap_db']:+.2f} dB, the level gives "
+        f"{parts['level_db']:+.2f} dB: the model read at the transistors' total output of "
+        f"{final['total_output_dbm']:.2f} dBm gives {parts['model_at_output_dbc']:.2f} dBc. The "
+        f"model's blocks give {parts['blocks_db']:+.2f} dB: a memoryless fit to the chain's own "
+        f"single-tone transistor sweep gives {parts['chain_at_output_dbc']:.2f} dBc at that output "
+        f"(fit within {parts['chain_fit_error_db']:.3f} dB and "
+        f"{parts['chain_fit_error_degrees']:.2f} degrees), against the cascade of the driver and "
+        f"stage block runs. The remainder, {parts['remainder_db']:+.2f} dB, is what the chain does "
+        f"with two tones {two_tone.SPACING / 1e6:g} MHz apart that its single-tone sweep does not "
+        f"hold. The largest part is {largest}.",
+        "",
+        f"The lower product lies {parts['sides_db']:+.2f} dB from the upper one, each against its "
+        "own tone, which a memoryless model cannot give. Settling moved IMD3 by "
+        f"{final['imd3_drift_db']:+.4f} dB and the bias nodes by at most "
+        f"{final['bias_drift_mv']:.3f} mV between the last two windows. The model with "
+        f"{FINE_SAMPLES} samples of its envelope in place of {TWO_TONE_SAMPLES} gives "
+        f"{parts['model_fine_dbc'] - corner.model['imd3_dbc']:+.4f} dB from its printed figure.",
+        "",
+    ]
+
+
+def section(model_corners, corners, record):
     """The page's two-tone section, between its markers."""
-    names = [corner.name for corner in corners]
     schedule = record["schedule"]
+    names = [corner.name for corner in corners]
     text = [two_tone.RECORD_BEGINS, "", two_tone.RECORD_TITLE, "-" * len(two_tone.RECORD_TITLE), "",
-            "You run this record with ``make two-tone``, which writes this section only.",
-            "It measures IMD3 on transistors at the operating point of the",
-            "specification's stretch row, 6 dB below the model's P1dB, and puts the",
-            "model's figure beside it. ``MODEL_WORST_CORNER`` in the Makefile names the",
-            "model's worst corner for IMD3, which the record runs beside tt.",
+            "This section measures IMD3 on transistors at the operating point of the",
+            "specification's stretch row and puts the model's figure beside it. You",
+            "rerun it with ``make two-tone``, which rewrites this section only.",
             "",
-            "At each corner the script runs the model bench for its P1dB and IMD3, then",
+            "The script runs the model bench",
+            f"(``signoff sim {MODEL_CONFIG} {MODEL_BENCH} --corner CORNER --samples 0``) at "
+            f"{', '.join(record['model_corners'])}",
+            "and takes the transistor two-tone run at tt and at the corner where the",
+            "model's IMD3 is highest. Each run is",
             f"``signoff sim {CONFIG} {BENCH} --corner CORNER --at tone_dbm=DBM``.",
-            "That bench drives the whole chain of the power_high bench (driver, stage,",
-            "bias generator, divider, balanced stand-ins and 50 ohm load) from two equal",
-            f"tones {two_tone.SPACING / 1e6:g} MHz apart about {two_tone.CENTRE / 1e9:g} GHz, "
+            "That bench drives the whole chain of the power_high bench, the balanced",
+            "input stand-in, driver, stage, bias generator, divider and balanced output",
+            f"stand-in into 50 ohm, from two equal tones {two_tone.SPACING / 1e6:g} MHz apart about "
+            f"{two_tone.CENTRE / 1e9:g} GHz",
             "in series behind the bench's 50 ohm source.",
-            f"The tones ramp in over {schedule['ramp_cycles']} carrier cycles and the bias settles "
-            f"for {schedule['settle_beats']} beats of",
-            f"{1e9 / two_tone.SPACING:g} ns. The post script then takes the spectra over two "
-            f"windows of {two_tone.WINDOW_BEATS} beats each,",
-            "where both tones and both third-order products fall on whole FFT bins. IMD3",
-            "is the larger third-order product over the larger output tone, as in the",
-            "model, and comes from the last window. Its drift is the change from the",
-            "window before.",
             "",
-            "The first run takes its tone level from the model. Each later run moves the",
-            "level by the error in total output, first at a slope of 1 dB a dB and then",
-            f"by the secant of the last two runs, until the total output lies within",
-            f"{TOLERANCE_DB:g} dB of the target, in at most {MOST_RUNS} runs. A corner fails when",
-            f"the level search ends outside that, or when IMD3 drifts by more than {SETTLED_DB:g} dB.",
+            f"The tones ramp in over {schedule['ramp_cycles']} carrier cycles and the chain settles for "
+            f"{schedule['settle_beats']} beats of {1e9 / two_tone.SPACING:g} ns.",
+            f"The post script then takes the spectra over two windows of {two_tone.WINDOW_BEATS} "
+            "beats each, where both tones",
+            "and both third-order products fall on whole FFT bins. Each product is read",
+            "against its neighbouring tone, and IMD3 is the worse of the two, from the",
+            "last window. Its drift is the change from the window before.",
+            "",
+            f"The target total output is the transistors' P1dB less {BACKOFF_DB:g} dB, from the "
+            "power_high sweep",
+            "that the model bench runs at the same corner. The first run takes its tone",
+            "level from the model. Each later run moves the level by the error in total",
+            "output, first at a slope of 1 dB a dB and then by the secant of the last two",
+            f"runs, until the total output lies within {TOLERANCE_DB:g} dB of the target, in at "
+            f"most {MOST_RUNS} runs.",
+            "A corner fails when the search ends outside that, or when IMD3 drifts by",
+            f"more than {SETTLED_DB:g} dB.",
             "",
             f"Run: revision {record['revision']}, corners {' and '.join(names)}, "
-            f"``{record['command']}``.",
-        ]
+            f"``{record['command']}``."]
     if record["changed"]:
         text += [f"The working tree differed from that revision in {', '.join(record['changed'])}."]
     else:
@@ -352,35 +442,73 @@ def section(corners, record):
 
     # Name the netlists
     cells = {}
-    for corner in corners:
-        for step in corner.steps:
-            for cell, netlist in step.cells.items():
+    for corner in model_corners + corners:
+        runs = ([corner.model_run] if corner.model_run else []) + corner.steps
+        for run in runs:
+            for cell, netlist in run.cells.items():
                 cells.setdefault(cell, set()).add(netlist)
     if cells:
-        text += ["The two-tone runs simulated these netlists, with the estimated wire loads",
-                 "between the blocks and the well junctions of the stack.", ""]
+        text += ["Every run simulated these netlists, with the estimated wire loads between",
+                 "the blocks and the well junctions of the stack.", ""]
         text += table(["cell", "netlist"], [[cell, " and ".join(sorted(kinds))]
                                             for cell, kinds in sorted(cells.items())])
 
     # Compare with the model
     lines = []
     for corner in corners:
-        if corner.failed and corner.final is None:
-            lines.append([corner.name, "**failed**", "", "", "", "", "", ""])
+        if corner.failed and not corner.parts:
+            lines.append([corner.name, "**failed**", "", "", "", "", "", "", ""])
             continue
-        final = corner.final.figures
-        agree = "yes" if not corner.failed and abs(difference(corner)) <= AGREEMENT_DB else "**no**"
-        lines.append([corner.name, f"{corner.model['p1db_dbm']:.2f}", f"{corner.target_dbm:.2f}",
+        final, parts = corner.final.figures, corner.parts
+        lines.append([corner.name, f"{corner.model['p1db_dbm']:.2f}",
+                      f"{corner.model['transistor_p1db_dbm']:.2f}", f"{corner.target_dbm:.2f}",
                       f"{final['total_output_dbm']:.2f}",
                       f"{final['imd3_dbc']:.2f} ({final['imd3_low_dbc']:.2f} / {final['imd3_high_dbc']:.2f})",
-                      f"{corner.model['imd3_dbc']:.2f}", f"{difference(corner):+.2f}", agree])
-    text += ["The transistor figures below are extracted, the model's are from the model",
-             "fitted to the extracted blocks at the same corner.", ""]
-    text += table(["corner", "model P1dB (dBm)", "target total output (dBm)",
-                   "transistor total output (dBm)", "transistor IMD3, lower / upper (dBc)",
-                   "model IMD3 (dBc)", "difference (dB)", f"within {AGREEMENT_DB:g} dB"], lines)
+                      f"{corner.model['imd3_dbc']:.2f}", f"{parts['gap_db']:+.2f}",
+                      "yes" if agrees(corner) else "**no**"])
+    text += ["The transistor figures below are extracted, from the two-tone runs. The",
+             "model's are from the model fitted to the extracted blocks at the same",
+             "corner, as the model bench prints them.", ""]
+    text += table(["corner", "model P1dB (dBm)", "transistor P1dB (dBm)",
+                   "target total output (dBm)", "transistor total output (dBm)",
+                   "transistor IMD3, worse (lower / upper) (dBc)", "model IMD3 (dBc)",
+                   "transistors less model (dB)", f"within {AGREEMENT_DB:g} dB"], lines)
     text += [verdict(corner) for corner in corners]
     text += [""]
+
+    # Split each gap
+    split = [corner for corner in corners if corner.parts and not corner.failed]
+    if split:
+        text += ["The table below splits each gap into three parts that add up to it. The",
+                 "level is the model read at the transistors' own total output less its",
+                 "printed figure. The model's blocks are a memoryless fit to the chain's own",
+                 "single-tone transistor sweep, less the model's cascade of the driver and",
+                 "stage block runs, both at that output. The remainder is the transistors",
+                 "less that chain fit.", ""]
+        text += table(["corner", "transistors less model (dB)", "level (dB)", "model's blocks (dB)",
+                       "remainder (dB)", "lower less upper product (dB)"],
+                      [[corner.name, f"{corner.parts['gap_db']:+.2f}",
+                        f"{corner.parts['level_db']:+.2f}", f"{corner.parts['blocks_db']:+.2f}",
+                        f"{corner.parts['remainder_db']:+.2f}", f"{corner.parts['sides_db']:+.2f}"]
+                       for corner in split])
+        for corner in split:
+            text += reasons(corner)
+
+    # List the model at every corner
+    rows = []
+    for corner in model_corners:
+        if corner.model_run.failed:
+            rows.append([corner.name, "**failed**", "", "", "", ""])
+            continue
+        model = corner.model
+        rows.append([corner.name, f"{model['imd3_dbc']:.2f}", f"{model['p1db_dbm']:.2f}",
+                     f"{model['transistor_p1db_dbm']:.2f}",
+                     f"{model['fit_error_db']:.3f} / {model['fit_error_degrees']:.2f}",
+                     f"{corner.model_run.cpu_seconds:.0f}"])
+    text += ["The model bench gave these figures, and the two-tone runs took the corner",
+             f"with the highest IMD3, {record['worst']}, beside tt.", ""]
+    text += table(["corner", "model IMD3 (dBc)", "model P1dB (dBm)", "transistor P1dB (dBm)",
+                   "worst block fit error (dB / degrees)", "CPU (s)"], rows)
 
     # List each corner's steps
     for corner in corners:
@@ -402,19 +530,19 @@ def section(corners, record):
         text += table(["run", "tone level (dBm available)", "total output (dBm)",
                        "from target (dB)", "IMD3 (dBc)", "IMD3 drift (dB)",
                        "largest bias drift (mV)", "CPU (s)"], rows)
-    text += ["", two_tone.RECORD_ENDS]
+    text += [two_tone.RECORD_ENDS]
     return text
 
 
-def write_record(page, corners, record):
+def write_record(page, model_corners, corners, record):
     """Put the section into the page, keeping the rest as the model sweeps wrote it."""
     if not page.is_file():
         raise SystemExit(f"two_tone: {page} is missing, and make model-sweeps writes it")
-    page.write_text(two_tone.with_record(page.read_text(), section(corners, record)))
+    page.write_text(two_tone.with_record(page.read_text(), section(model_corners, corners, record)))
     report(f"wrote the two-tone section of {page}")
 
 
-def build(arguments):
+def build():
     """Extract the blocks, as make two-tone requires."""
     report("extracting the blocks with make extracted")
     result = subprocess.run(["make", "--no-print-directory", "extracted"], cwd=ROOT,
@@ -424,65 +552,92 @@ def build(arguments):
 
 
 def run_all(arguments):
-    """Every corner, at most two side by side, each one ngspice at a time."""
+    """The model bench at every corner named, then the level search at tt and the worst."""
     head, changed = signoff_runs.revision("two_tone", (arguments.page,))
     out = Path(arguments.out)
-    report(f"corners {' and '.join(arguments.corners)} at revision {head}, {arguments.jobs} at once")
+    report(f"model bench at {' '.join(arguments.model_corners)} at revision {head}, "
+           f"{arguments.jobs} at once")
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        corners = list(pool.map(lambda name: run_corner(name, out), arguments.corners))
-    return corners, {"revision": head, "changed": changed, "jobs": arguments.jobs,
-                     "schedule": read_schedule(ROOT / DECK),
-                     "command": "make two-tone" if arguments.extract else
-                     "python3 scripts/two_tone.py " + " ".join(sys.argv[1:])}
+        model_corners = list(pool.map(lambda name: run_model(name, out), arguments.model_corners))
+
+    # Take tt and the model's worst corner
+    worst = worst_corner(model_corners)
+    chosen = [corner for corner in model_corners if corner.name in (TYPICAL, worst)]
+    if not any(corner.name == TYPICAL for corner in chosen):
+        raise MeasurementError(f"the model bench did not run at {TYPICAL}")
+    report(f"two-tone runs at {' and '.join(corner.name for corner in chosen)}")
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        runnable = [corner for corner in chosen if not corner.failed]
+        list(pool.map(lambda corner: search(corner, out), runnable))
+    return model_corners, chosen, {
+        "revision": head, "changed": changed, "jobs": arguments.jobs, "worst": worst,
+        "model_corners": arguments.model_corners, "schedule": read_schedule(ROOT / DECK),
+        "command": "make two-tone" if arguments.extract else
+        "python3 scripts/two_tone.py " + " ".join(sys.argv[1:])}
+
+
+def load(path):
+    """Corners and record from a stored run."""
+    stored = json.loads(Path(path).read_text())
+
+    def corner(entry):
+        steps = [Run(**step) for step in entry.pop("steps")]
+        model_run = entry.pop("model_run")
+        return Corner(**entry, steps=steps, model_run=Run(**model_run) if model_run else None)
+
+    model_corners = [corner(entry) for entry in stored["model_corners"]]
+    corners = [corner(entry) for entry in stored["corners"]]
+    return model_corners, corners, stored["record"]
 
 
 def main():
     parser = argparse.ArgumentParser(description="Transistor two-tone IMD3 beside the model's")
-    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--model-corners", nargs="+", default=MODEL_CORNERS,
+                        help="corners of the model bench, among which the worst is taken")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--out", default="build/two_tone")
     parser.add_argument("--page", default=PAGE)
     parser.add_argument("--extract", action="store_true",
                         help="run make extracted first, inside the timed run")
     parser.add_argument("--from-record", action="store_true",
-                        help="rewrite the section from the record without simulating")
+                        help="rewrite the section from the stored run without simulating")
     arguments = parser.parse_args()
     if not 1 <= arguments.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie from 1 to {MOST_JOBS}")
-    record_path = Path(arguments.out) / "two_tone.json"
+    if TYPICAL not in arguments.model_corners:
+        parser.error(f"--model-corners must hold {TYPICAL}")
+    stored = Path(arguments.out) / "two_tone.json"
 
-    # Run, or read the record
+    # Run, or read the stored run
     if arguments.from_record:
-        report(f"reading {record_path}")
-        stored = json.loads(record_path.read_text())
-        record = stored["record"]
-        corners = []
-        for entry in stored["corners"]:
-            steps = [Run(**step) for step in entry.pop("steps")]
-            model_run = entry.pop("model_run")
-            corners.append(Corner(**entry, steps=steps,
-                                  model_run=Run(**model_run) if model_run else None))
+        report(f"reading {stored}")
+        model_corners, corners, record = load(stored)
     else:
         started = time.monotonic()
         if arguments.extract:
-            build(arguments)
-        corners, record = run_all(arguments)
+            build()
+        try:
+            model_corners, corners, record = run_all(arguments)
+        except MeasurementError as error:
+            raise SystemExit(f"two_tone: {error}") from None
         times = os.times()
         record["extraction"] = arguments.extract
         record["wall_minutes"] = (time.monotonic() - started) / 60
         record["cpu_minutes"] = (times.user + times.system + times.children_user
                                  + times.children_system) / 60
-        record_path.parent.mkdir(parents=True, exist_ok=True)
-        record_path.write_text(json.dumps(
-            {"record": record, "corners": [asdict(corner) for corner in corners]}, indent=1))
-        report(f"wrote {record_path}")
+        stored.parent.mkdir(parents=True, exist_ok=True)
+        stored.write_text(json.dumps({"record": record,
+                                      "model_corners": [asdict(corner) for corner in model_corners],
+                                      "corners": [asdict(corner) for corner in corners]}, indent=1))
+        report(f"wrote {stored}")
 
     # Record and summarise
-    write_record(Path(arguments.page), corners, record)
+    write_record(Path(arguments.page), model_corners, corners, record)
     for corner in corners:
         report(verdict(corner))
     report(f"{record['wall_minutes']:.1f} min wall, {record['cpu_minutes']:.1f} CPU min")
-    return 1 if any(corner.failed for corner in corners) else 0
+    failed = [corner.name for corner in model_corners + corners if corner.failed]
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -38,3 +38,16 @@ def test_efficiency_from_dbm():
     # 13 dBm out from 0 dBm in on 100 mW is (19.95 - 1) / 100
     assert model_sweeps.efficiency(np.array([0.0]), np.array([13.0]), np.array([0.1])) == pytest.approx(
         [18.95], abs=0.01)
+
+
+def test_page_keeps_the_two_tone_section(tmp_path):
+    print("rewriting a model sweeps page that holds a two-tone section")
+    from daesp import two_tone
+    target = tmp_path / "model_sweeps.rst"
+    section = [two_tone.RECORD_BEGINS, "", "transistor run", two_tone.RECORD_ENDS]
+    model_sweeps.write_page({}, {"tt": "failed for the test"}, "a test run", target)
+    target.write_text(two_tone.with_record(target.read_text(), section))
+    model_sweeps.write_page({}, {"tt": "failed again"}, "a second test run", target)
+    text = target.read_text()
+    assert two_tone.record_section(text) == section
+    assert "failed again" in text and "a second test run" in text
