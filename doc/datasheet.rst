@@ -227,6 +227,11 @@ record page, failures too.
      - the model bench at tt and ss_hot_high, then two-tone IMD3 against
        output power and the back-off sweep (gain, PAE and AM-PM) on the model
      - ``doc/model_sweeps.rst``
+   * - ``make two-tone``
+     - the model bench at the five corners, then two tones 5 MHz apart on
+       transistors through the whole chain at tt and at the model's worst
+       corner for IMD3, beside the model's figure
+     - its own section of ``doc/model_sweeps.rst``
    * - ``make frequency``
      - power sweeps on transistors from 2.40 to 2.48 GHz at tt and
        ss_hot_high

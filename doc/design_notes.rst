@@ -490,8 +490,66 @@ and power_low benches. The second attempt is the best one that keeps every
 figure run inside its limit, and it needs the two capacitors drawn before it
 can be judged on the extraction.
 
+``make two-tone`` measures IMD3 on transistors through the whole chain, all
+four blocks extracted, at tt and at the model's worst corner, and writes its
+record into ``doc/model_sweeps.rst``. At revision 988f29d the transistors'
+worse product read 0.78 dB above the model at tt and 1.05 dB above it at
+ff_cold_low, the model's worst corner. In both the lower product lies about
+1.1 dB above the upper one, which no memoryless model gives. To see whether
+that comes from the beat, the same tone levels were run again at other tone
+spacings with copies of the two-tone deck (``signoff sim``, extracted,
+revision 988f29d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spacing (MHz)
+     - IMD3, lower / upper (dBc)
+     - Worse product less the model (dB)
+   * - tt
+     - 1.25
+     - -22.63 / -23.07
+     - +0.39
+   * - tt
+     - 5
+     - -22.24 / -23.36
+     - +0.78
+   * - tt
+     - 10
+     - -22.07 / -23.52
+     - +0.95
+   * - ff_cold_low
+     - 1.25
+     - -22.44 / -22.88
+     - +0.56
+   * - ff_cold_low
+     - 5
+     - -21.95 / -23.06
+     - +1.05
+   * - ff_cold_low
+     - 10
+     - -21.59 / -23.16
+     - +1.41
+
+The difference between the products and the gap to the model both grow with
+the spacing. Going from 1.25 to 5 MHz adds 0.39 dB to the gap at tt and
+0.49 dB at ff_cold_low, about half of it, so that half is the chain's memory
+at the beat. In the 5 MHz runs the stack gates vg2 and vg3 carry about 4 mV
+at the beat frequency, against 0.2 mV at vb1. At 1.25 MHz the worse product
+lies within 0.17 dB of a memoryless fit to the chain's own single-tone sweep
+(-22.73 dBc at tt, -22.61 dBc at ff_cold_low), and most of the rest is that
+fit against the model's cascade of block runs (0.29 dB at tt, 0.34 dB at
+ff_cold_low). The model's imd3 row is a memoryless figure, so at a 5 MHz
+spacing it reads 0.8 to 1.1 dB better than the transistors.
+
 Benches
 -------
+
+The two-tone deck started its saved record one 6.4 ps step before the first
+measured beat, but ngspice took that start time with six digits, so every
+sample fell 0.4 ps off the beat grid and the post script found one window
+where it needed two. The record now starts a whole beat early.
 
 The sweep's envelope source was first written with its expression in braces,
 which ngspice evaluates once as a parameter. The envelope is now a plain

@@ -273,30 +273,35 @@ def judge(corner):
 
 
 def gap_parts(model, amplifier, chain, transistor):
-    """Split the transistors' IMD3 less the model's printed figure into three parts.
+    """Split the transistors' IMD3 less the model's printed figure into four parts.
 
     level: the model read at the transistors' own total output, less its
     printed figure at its own P1dB less the back-off. blocks: a memoryless
     fit to the chain's single-tone transistor sweep, less the model's
-    cascade of block runs, both at that output. remainder: the transistors
-    less that chain fit. The three add up to the whole gap.
+    cascade of block runs, both at that output. mean: the mean in dB of the
+    transistors' lower and upper IMD3, less that chain fit. sides: the worse
+    product less that mean, half the products' difference, which no
+    memoryless model gives. The four add up to the whole gap.
     """
     output = transistor["total_output_dbm"]
     model_at_output = amplifier.two_tone(amplifier.tone_peak_for(output))[1]
     chain_at_output = chain.two_tone(chain.tone_peak_for(output))[1]
+    mean = (transistor["imd3_low_dbc"] + transistor["imd3_high_dbc"]) / 2
     backoff_peak = amplifier.tone_peak_for(model["p1db_dbm"] - BACKOFF_DB)
     return {
         "gap_db": transistor["imd3_dbc"] - model["imd3_dbc"],
         "level_db": model_at_output - model["imd3_dbc"],
         "blocks_db": chain_at_output - model_at_output,
-        "remainder_db": transistor["imd3_dbc"] - chain_at_output,
+        "mean_db": mean - chain_at_output,
+        "sides_db": transistor["imd3_dbc"] - mean,
         "model_at_output_dbc": model_at_output,
         "chain_at_output_dbc": chain_at_output,
+        "mean_dbc": mean,
         "model_reprinted_dbc": amplifier.two_tone(backoff_peak)[1],
         "model_fine_dbc": amplifier.two_tone(backoff_peak, FINE_SAMPLES)[1],
         "chain_fit_error_db": chain.blocks[0].error_db,
         "chain_fit_error_degrees": chain.blocks[0].error_degrees,
-        "sides_db": transistor["imd3_low_dbc"] - transistor["imd3_high_dbc"],
+        "difference_db": transistor["imd3_low_dbc"] - transistor["imd3_high_dbc"],
     }
 
 
@@ -366,23 +371,24 @@ def reasons(corner):
     """Sentences on where the gap at one corner comes from, from its own figures."""
     final, parts = corner.final.figures, corner.parts
     named = {"the level": parts["level_db"], "the model's blocks": parts["blocks_db"],
-             "the remainder": parts["remainder_db"]}
+             "the products' mean": parts["mean_db"],
+             "the difference between the products": parts["sides_db"]}
     largest = max(named, key=lambda key: abs(named[key]))
     return [
         f"At {corner.name}, of the {parts['gap_db']:+.2f} dB, the level gives "
-        f"{parts['level_db']:+.2f} dB: the model read at the transistors' total output of "
+        f"{parts['level_db']:+.2f} dB, since the model read at the transistors' total output of "
         f"{final['total_output_dbm']:.2f} dBm gives {parts['model_at_output_dbc']:.2f} dBc. The "
-        f"model's blocks give {parts['blocks_db']:+.2f} dB: a memoryless fit to the chain's own "
-        f"single-tone transistor sweep gives {parts['chain_at_output_dbc']:.2f} dBc at that output "
-        f"(fit within {parts['chain_fit_error_db']:.3f} dB and "
-        f"{parts['chain_fit_error_degrees']:.2f} degrees), against the cascade of the driver and "
-        f"stage block runs. The remainder, {parts['remainder_db']:+.2f} dB, is what the chain does "
-        f"with two tones {two_tone.SPACING / 1e6:g} MHz apart that its single-tone sweep does not "
-        f"hold. The largest part is {largest}.",
+        f"model's blocks give {parts['blocks_db']:+.2f} dB. A memoryless fit to the chain's own "
+        f"single-tone transistor sweep, within {parts['chain_fit_error_db']:.3f} dB and "
+        f"{parts['chain_fit_error_degrees']:.2f} degrees, gives {parts['chain_at_output_dbc']:.2f} "
+        "dBc at that output against the model's cascade of the driver and stage block runs. The "
+        f"mean of the transistors' lower and upper IMD3, {parts['mean_dbc']:.2f} dBc, lies "
+        f"{parts['mean_db']:+.2f} dB from that fit. The worse product lies {parts['sides_db']:+.2f} "
+        f"dB above the mean, half the {parts['difference_db']:+.2f} dB between the lower and the "
+        "upper product, which no memoryless model gives. The largest part is "
+        f"{largest}.",
         "",
-        f"The lower product lies {parts['sides_db']:+.2f} dB from the upper one, each against its "
-        "own tone, which a memoryless model cannot give. Settling moved IMD3 by "
-        f"{final['imd3_drift_db']:+.4f} dB and the bias nodes by at most "
+        f"Settling moved IMD3 by {final['imd3_drift_db']:+.4f} dB and the bias nodes by at most "
         f"{final['bias_drift_mv']:.3f} mV between the last two windows. The model with "
         f"{FINE_SAMPLES} samples of its envelope in place of {TWO_TONE_SAMPLES} gives "
         f"{parts['model_fine_dbc'] - corner.model['imd3_dbc']:+.4f} dB from its printed figure.",
@@ -479,17 +485,19 @@ def section(model_corners, corners, record):
     # Split each gap
     split = [corner for corner in corners if corner.parts and not corner.failed]
     if split:
-        text += ["The table below splits each gap into three parts that add up to it. The",
+        text += ["The table below splits each gap into four parts that add up to it. The",
                  "level is the model read at the transistors' own total output less its",
                  "printed figure. The model's blocks are a memoryless fit to the chain's own",
                  "single-tone transistor sweep, less the model's cascade of the driver and",
-                 "stage block runs, both at that output. The remainder is the transistors",
-                 "less that chain fit.", ""]
+                 "stage block runs, both at that output. The products' mean is the mean in dB",
+                 "of the transistors' lower and upper IMD3 less that chain fit. The last part",
+                 "is the worse product less that mean, half the difference between the two",
+                 "products.", ""]
         text += table(["corner", "transistors less model (dB)", "level (dB)", "model's blocks (dB)",
-                       "remainder (dB)", "lower less upper product (dB)"],
+                       "products' mean (dB)", "worse product less mean (dB)"],
                       [[corner.name, f"{corner.parts['gap_db']:+.2f}",
                         f"{corner.parts['level_db']:+.2f}", f"{corner.parts['blocks_db']:+.2f}",
-                        f"{corner.parts['remainder_db']:+.2f}", f"{corner.parts['sides_db']:+.2f}"]
+                        f"{corner.parts['mean_db']:+.2f}", f"{corner.parts['sides_db']:+.2f}"]
                        for corner in split])
         for corner in split:
             text += reasons(corner)

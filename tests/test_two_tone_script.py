@@ -145,13 +145,15 @@ def test_gap_parts_add_up_with_signs():
     transistor = {"total_output_dbm": output, "imd3_dbc": chain_imd3 + 1.5,
                   "imd3_low_dbc": chain_imd3 + 1.5, "imd3_high_dbc": chain_imd3 + 0.5}
     parts = two_tone.gap_parts(model, model_amplifier, chain, transistor)
-    assert parts["level_db"] + parts["blocks_db"] + parts["remainder_db"] == pytest.approx(
-        parts["gap_db"], abs=1e-9)
-    assert parts["remainder_db"] == pytest.approx(1.5, abs=1e-9)
+    assert (parts["level_db"] + parts["blocks_db"] + parts["mean_db"] + parts["sides_db"]
+            == pytest.approx(parts["gap_db"], abs=1e-9))
+    # Products 1.5 and 0.5 dB above the chain fit have their mean 1 dB above it
+    assert parts["mean_db"] == pytest.approx(1.0, abs=1e-9)
+    assert parts["sides_db"] == pytest.approx(0.5, abs=1e-9)
     # A lower output gives less IMD3, and a stronger cubic more
     assert parts["level_db"] < 0
     assert parts["blocks_db"] > 0
-    assert parts["sides_db"] == pytest.approx(1.0)
+    assert parts["difference_db"] == pytest.approx(1.0)
     assert parts["model_reprinted_dbc"] == pytest.approx(model["imd3_dbc"], abs=1e-9)
     assert parts["model_fine_dbc"] == pytest.approx(model["imd3_dbc"], abs=1e-3)
 
@@ -194,3 +196,19 @@ def test_schedule_must_save_two_windows(tmp_path):
     deck.write_text(".param ramp_cycles=50 settle_beats=2 saved_beats=3\n")
     with pytest.raises(SystemExit):
         two_tone.read_schedule(deck)
+
+
+@pytest.mark.parametrize("low, high", [(1.5, 0.5), (0.5, 1.5)])
+def test_gap_parts_take_the_worse_product_either_side(low, high):
+    print(f"splitting products {low} and {high} dB above the chain fit")
+    model_amplifier = cubic_amplifier(10.0, 0.2, 1.0)
+    chain = cubic_amplifier(10.0, 0.25, 1.0)
+    model = {"p1db_dbm": model_amplifier.p1db()[0], "imd3_dbc": -25.0}
+    output = model["p1db_dbm"] - 6.0
+    chain_imd3 = chain.two_tone(chain.tone_peak_for(output))[1]
+    transistor = {"total_output_dbm": output, "imd3_dbc": chain_imd3 + max(low, high),
+                  "imd3_low_dbc": chain_imd3 + low, "imd3_high_dbc": chain_imd3 + high}
+    parts = two_tone.gap_parts(model, model_amplifier, chain, transistor)
+    assert parts["sides_db"] == pytest.approx(0.5, abs=1e-9)
+    assert parts["difference_db"] == pytest.approx(low - high, abs=1e-9)
+    assert parts["gap_db"] == pytest.approx(chain_imd3 + 1.5 + 25.0, abs=1e-9)

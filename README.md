@@ -55,7 +55,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make extracted` | extracts each block and merges each device's fingers into `build/extracted/BLOCK_merged.spice` |
 | `make extracted BLOCKS="driver bias_divider"` | draws and extracts only the blocks named, and `make layout BLOCKS=...` only draws them |
 | `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
-| `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots |
+| `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots, keeping the section that `make two-tone` writes |
+| `make two-tone` | runs the model bench at the five corners, then two tones on transistors at tt and at the corner where the model's IMD3 is highest, and writes the transistor section of `doc/model_sweeps.rst` |
 | `make sweep-check` | runs the high-range power sweep at tt and ss_hot_high and holds a steady tone at each sweep's input P1dB for 600 cycles, and prints both side by side |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the typical runs of the last whole `make signoff` |
@@ -253,6 +254,6 @@ peak Vds.
 | `scripts/` | the gate capacitor calculation, the crossings, frequency and model sweeps, the datasheet tables and the layout plot |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings outside CI |
-| `sweeps/` | the configuration of the frequency sweep outside CI |
+| `sweeps/` | the configurations of the frequency sweep and the two-tone run outside CI |
 | `tests/` | tests of the measurements, their cases and the planted faults |
 | `doc/` | the design review, the design notes, the datasheet, the long sweep records and the plots |
