@@ -64,6 +64,11 @@ def report(message):
     signoff_runs.report("two_tone", message)
 
 
+def signed(value, digits=2):
+    """A signed figure that never prints as -0.00."""
+    return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
 def read_schedule(path):
     """Ramp cycles, settling beats and saved beats of the two-tone deck."""
     match = SCHEDULE.search(Path(path).read_text())
@@ -264,10 +269,10 @@ def judge(corner):
     problems = []
     if abs(final.figures["total_output_dbm"] - corner.target_dbm) > TOLERANCE_DB:
         error = final.figures["total_output_dbm"] - corner.target_dbm
-        problems.append(f"the total output stayed {error:+.3f} dB from the target after "
+        problems.append(f"the total output stayed {signed(error, 3)} dB from the target after "
                         f"{len(corner.steps)} runs")
     if abs(final.figures["imd3_drift_db"]) > SETTLED_DB:
-        problems.append(f"IMD3 still moved {final.figures['imd3_drift_db']:+.3f} dB between the last "
+        problems.append(f"IMD3 still moved {signed(final.figures['imd3_drift_db'], 3)} dB between the last "
                         "two windows")
     return problems
 
@@ -329,8 +334,8 @@ def search(corner, out):
                 break
             error = step.figures["total_output_dbm"] - corner.target_dbm
             report(f"{name}: run {number} of at most {MOST_RUNS} at {level:.4f} dBm a tone, total "
-                   f"output {step.figures['total_output_dbm']:.3f} dBm ({error:+.3f} dB), IMD3 "
-                   f"{step.figures['imd3_dbc']:.2f} dBc, drift {step.figures['imd3_drift_db']:+.4f} dB, "
+                   f"output {step.figures['total_output_dbm']:.3f} dBm ({signed(error, 3)} dB), IMD3 "
+                   f"{step.figures['imd3_dbc']:.2f} dBc, drift {signed(step.figures['imd3_drift_db'], 4)} dB, "
                    f"{step.cpu_seconds:.0f} s CPU")
             if abs(error) <= TOLERANCE_DB or number == MOST_RUNS:
                 break
@@ -342,7 +347,7 @@ def search(corner, out):
             corner.parts = gap_parts(corner.model, amplifier, chain, corner.final.figures)
             reprint = corner.parts["model_reprinted_dbc"] - corner.model["imd3_dbc"]
             if abs(reprint) > REPRINT_DB:
-                corner.problems.append(f"the model's record gives IMD3 {reprint:+.3f} dB from its "
+                corner.problems.append(f"the model's record gives IMD3 {signed(reprint, 3)} dB from its "
                                        "printed figure")
     except MeasurementError as error:
         corner.problems.append(str(error).splitlines()[0])
@@ -361,7 +366,7 @@ def verdict(corner):
     text = (f"At {corner.name} the transistors give {final['imd3_dbc']:.2f} dBc against the "
             f"model's {corner.model['imd3_dbc']:.2f} dBc, ")
     if agrees(corner):
-        return text + f"so the two agree within {AGREEMENT_DB:g} dB ({parts['gap_db']:+.2f} dB)."
+        return text + f"so the two agree within {AGREEMENT_DB:g} dB ({signed(parts['gap_db'])} dB)."
     side = "worse" if parts["gap_db"] > 0 else "better"
     return text + (f"{abs(parts['gap_db']):.2f} dB {side} than the model, outside "
                    f"{AGREEMENT_DB:g} dB.")
@@ -375,23 +380,23 @@ def reasons(corner):
              "the difference between the products": parts["sides_db"]}
     largest = max(named, key=lambda key: abs(named[key]))
     return [
-        f"At {corner.name}, of the {parts['gap_db']:+.2f} dB, the level gives "
-        f"{parts['level_db']:+.2f} dB, since the model read at the transistors' total output of "
+        f"At {corner.name}, of the {signed(parts['gap_db'])} dB, the level gives "
+        f"{signed(parts['level_db'])} dB, since the model read at the transistors' total output of "
         f"{final['total_output_dbm']:.2f} dBm gives {parts['model_at_output_dbc']:.2f} dBc. The "
-        f"model's blocks give {parts['blocks_db']:+.2f} dB. A memoryless fit to the chain's own "
+        f"model's blocks give {signed(parts['blocks_db'])} dB. A memoryless fit to the chain's own "
         f"single-tone transistor sweep, within {parts['chain_fit_error_db']:.3f} dB and "
         f"{parts['chain_fit_error_degrees']:.2f} degrees, gives {parts['chain_at_output_dbc']:.2f} "
         "dBc at that output against the model's cascade of the driver and stage block runs. The "
         f"mean of the transistors' lower and upper IMD3, {parts['mean_dbc']:.2f} dBc, lies "
-        f"{parts['mean_db']:+.2f} dB from that fit. The worse product lies {parts['sides_db']:+.2f} "
-        f"dB above the mean, half the {parts['difference_db']:+.2f} dB between the lower and the "
+        f"{signed(parts['mean_db'])} dB from that fit. The worse product lies {signed(parts['sides_db'])} "
+        f"dB above the mean, half the {signed(parts['difference_db'])} dB between the lower and the "
         "upper product, which no memoryless model gives. The largest part is "
         f"{largest}.",
         "",
-        f"Settling moved IMD3 by {final['imd3_drift_db']:+.4f} dB and the bias nodes by at most "
+        f"Settling moved IMD3 by {signed(final['imd3_drift_db'], 4)} dB and the bias nodes by at most "
         f"{final['bias_drift_mv']:.3f} mV between the last two windows. The model with "
         f"{FINE_SAMPLES} samples of its envelope in place of {TWO_TONE_SAMPLES} gives "
-        f"{parts['model_fine_dbc'] - corner.model['imd3_dbc']:+.4f} dB from its printed figure.",
+        f"{signed(parts['model_fine_dbc'] - corner.model['imd3_dbc'], 4)} dB from its printed figure.",
         "",
     ]
 
@@ -470,7 +475,7 @@ def section(model_corners, corners, record):
                       f"{corner.model['transistor_p1db_dbm']:.2f}", f"{corner.target_dbm:.2f}",
                       f"{final['total_output_dbm']:.2f}",
                       f"{final['imd3_dbc']:.2f} ({final['imd3_low_dbc']:.2f} / {final['imd3_high_dbc']:.2f})",
-                      f"{corner.model['imd3_dbc']:.2f}", f"{parts['gap_db']:+.2f}",
+                      f"{corner.model['imd3_dbc']:.2f}", f"{signed(parts['gap_db'])}",
                       "yes" if agrees(corner) else "**no**"])
     text += ["The transistor figures below are extracted, from the two-tone runs. The",
              "model's are from the model fitted to the extracted blocks at the same",
@@ -495,9 +500,9 @@ def section(model_corners, corners, record):
                  "products.", ""]
         text += table(["corner", "transistors less model (dB)", "level (dB)", "model's blocks (dB)",
                        "products' mean (dB)", "worse product less mean (dB)"],
-                      [[corner.name, f"{corner.parts['gap_db']:+.2f}",
-                        f"{corner.parts['level_db']:+.2f}", f"{corner.parts['blocks_db']:+.2f}",
-                        f"{corner.parts['mean_db']:+.2f}", f"{corner.parts['sides_db']:+.2f}"]
+                      [[corner.name, f"{signed(corner.parts['gap_db'])}",
+                        f"{signed(corner.parts['level_db'])}", f"{signed(corner.parts['blocks_db'])}",
+                        f"{signed(corner.parts['mean_db'])}", f"{signed(corner.parts['sides_db'])}"]
                        for corner in split])
         for corner in split:
             text += reasons(corner)
@@ -532,8 +537,8 @@ def section(model_corners, corners, record):
                 continue
             figures = step.figures
             rows.append([str(number), f"{step.tone_dbm:.4f}", f"{figures['total_output_dbm']:.3f}",
-                         f"{figures['total_output_dbm'] - corner.target_dbm:+.3f}",
-                         f"{figures['imd3_dbc']:.2f}", f"{figures['imd3_drift_db']:+.4f}",
+                         f"{signed(figures['total_output_dbm'] - corner.target_dbm, 3)}",
+                         f"{figures['imd3_dbc']:.2f}", f"{signed(figures['imd3_drift_db'], 4)}",
                          f"{figures['bias_drift_mv']:.3f}", f"{step.cpu_seconds:.0f}"])
         text += table(["run", "tone level (dBm available)", "total output (dBm)",
                        "from target (dB)", "IMD3 (dBc)", "IMD3 drift (dB)",

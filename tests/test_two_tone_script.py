@@ -212,3 +212,11 @@ def test_gap_parts_take_the_worse_product_either_side(low, high):
     assert parts["sides_db"] == pytest.approx(0.5, abs=1e-9)
     assert parts["difference_db"] == pytest.approx(low - high, abs=1e-9)
     assert parts["gap_db"] == pytest.approx(chain_imd3 + 1.5 + 25.0, abs=1e-9)
+
+
+def test_signed_figures_never_print_minus_zero():
+    print("printing small signed figures")
+    assert two_tone.signed(-0.004) == "+0.00"
+    assert two_tone.signed(-0.006) == "-0.01"
+    assert two_tone.signed(0.786) == "+0.79"
+    assert two_tone.signed(-0.00018, 4) == "-0.0002"
