@@ -1,5 +1,6 @@
-"""Balance of the driver's two neutralization capacitances, from its extraction."""
+"""Balance of two cross-coupled capacitances, the driver's or the stage's, from an extraction."""
 
+import argparse
 import os
 import re
 import sys
@@ -11,8 +12,13 @@ from daesp.waveform import MeasurementError, read_text as read
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# Each half feeds one gate back from the other side's drain.
-HALVES = {"p": ("gate_p", "outn"), "n": ("gate_n", "outp")}
+# Each half couples one gate to the other side's drain
+# The driver's halves are its neutralization, and the stage's couple each M1
+# gate to the other side's node 1. Each block names its figures by a prefix.
+BLOCKS = {
+    "driver": ("cneu", {"p": ("gate_p", "outn"), "n": ("gate_n", "outp")}),
+    "stage": ("cross", {"p": ("gate1_p", "node1_n"), "n": ("gate1_n", "node1_p")}),
+}
 
 # The MIM model that the benches simulate
 # From the kit's libs.tech/combined/continuous/models_capacitors.spice, which
@@ -92,20 +98,23 @@ def capacitances(text, corner):
     return mim, coupling, nets
 
 
-def measure(netlist_text, corner):
-    """Each half's neutralization capacitance and their difference, in fF."""
+def measure(netlist_text, corner, block="driver"):
+    """Each half's cross-coupled capacitance and their difference, in fF."""
+    if block not in BLOCKS:
+        raise MeasurementError(f"no cross-coupled halves known for the block '{block}'")
+    prefix, halves = BLOCKS[block]
     mim, coupling, nets = capacitances(netlist_text, corner)
     figures = {}
-    for side, (gate, drain) in HALVES.items():
+    for side, (gate, drain) in halves.items():
         missing = [net for net in (gate, drain) if net not in nets]
         if missing:
             raise MeasurementError(f"the netlist has no net {', '.join(missing)}")
         pair = frozenset((gate, drain))
-        figures[f"cneu_{side}_ff"] = (mim.get(pair, 0.0) + coupling.get(pair, 0.0)) * 1e15
-        print(f"neutralization: {gate} to {drain} holds {mim.get(pair, 0.0) * 1e15:.3f} fF of MIM "
+        figures[f"{prefix}_{side}_ff"] = (mim.get(pair, 0.0) + coupling.get(pair, 0.0)) * 1e15
+        print(f"{block}: {gate} to {drain} holds {mim.get(pair, 0.0) * 1e15:.3f} fF of MIM "
               f"and {coupling.get(pair, 0.0) * 1e15:.3f} fF of wiring at cap {corner}", file=sys.stderr)
-    figures["cneu_difference_ff"] = abs(figures["cneu_p_ff"] - figures["cneu_n_ff"])
-    figures["cneu_minimum_ff"] = min(figures["cneu_p_ff"], figures["cneu_n_ff"])
+    figures[f"{prefix}_difference_ff"] = abs(figures[f"{prefix}_p_ff"] - figures[f"{prefix}_n_ff"])
+    figures[f"{prefix}_minimum_ff"] = min(figures[f"{prefix}_p_ff"], figures[f"{prefix}_n_ff"])
     return figures
 
 
@@ -117,15 +126,22 @@ def corner_of(header_text, signoff_cap):
     return corner
 
 
-def main():
-    netlist = os.environ.get("SIGNOFF_NETLIST") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    header = os.environ.get("SIGNOFF_HEADER") or (sys.argv[2] if len(sys.argv) > 2 else "")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Balance of two cross-coupled capacitances")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="driver",
+                        help="the block whose halves are read")
+    parser.add_argument("files", nargs="*", metavar="NETLIST HEADER",
+                        help="the extracted netlist and the simulation header, when signoff gives neither")
+    arguments = parser.parse_args(argv)
+    given = arguments.files + ["", ""]
+    netlist = os.environ.get("SIGNOFF_NETLIST") or given[0]
+    header = os.environ.get("SIGNOFF_HEADER") or given[1]
     if not netlist or not header:
         print("neutralization: give the extracted netlist and the simulation header "
               "as SIGNOFF_NETLIST and SIGNOFF_HEADER or as two arguments", file=sys.stderr)
         return 2
     return report.run("neutralization", lambda folder: measure(
-        read(netlist), corner_of(read(header), os.environ.get("SIGNOFF_CAP", ""))))
+        read(netlist), corner_of(read(header), os.environ.get("SIGNOFF_CAP", "")), arguments.block))
 
 
 if __name__ == "__main__":

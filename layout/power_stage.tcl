@@ -4,6 +4,13 @@
 # column of M1 (bottom, on the substrate) to M4 (top), with the C2 to C4 halves
 # at both ends of each gate bus and the gate feed resistors outside.
 #
+# Each cross-coupled capacitor sits below its own side's input capacitor,
+# its bottom plate on that side's gate 1. Its top plate crosses the centre
+# line in metal 4 and rises in metal 5 to the other side's node 1. Mirrored
+# routes would overlap on the centre line, so the p route runs below the
+# capacitors and the n route above them, and the n route taps node 1 higher
+# by the same amount, so that both hold the same lengths of each metal.
+#
 # Width rule: a strap carries at most 1.5 mA per um of met3 or 0.65 mA per um
 # of met1 and met2, the kit maintainers' estimated limits. Each device's 40 mA
 # peak therefore runs in met3 sheets 31.2 um wide (1.3 mA per um). The finger
@@ -24,7 +31,13 @@ set resistor_x {112 109 106 103}
 set gate_caps {0 17.46 7.27 3.9}
 set input_cap 22.22
 set ring_x 116
-set ring_bottom -16
+set cross_cap 8.8
+set cross_y -20.5
+set route_low -27
+set route_high -14
+set tap_x 50
+set tap_low 4.5
+set ring_bottom -31
 set ring_top 100
 
 # Set the well sizes around a device (half widths, um)
@@ -197,6 +210,24 @@ foreach side {p n} sign_value {1 -1} {
         rect metal2 [expr {$rx - 0.3}] [expr {$head - 0.7}] [expr {$rx + 0.3}] [expr {$bus + 0.4}]
         rect via2 [expr {$rx - 0.2}] [expr {$bus - 0.3}] [expr {$rx + 0.2}] [expr {$bus + 0.3}]
     }
+
+    # Place the cross-coupled capacitor below the input capacitor
+    # Its strap to the input capacitor's bottom plate runs beside the top plate's route, not under it.
+    set width [place sky130_fd_pr__cap_mim_m3_1 cross$side "w $cross_cap l $cross_cap" 3 $cross_y inner [expr {$sign > 0}]]
+    set centre [expr {3 + $width / 2.0}]
+    rect metal3 [expr {$centre + 2}] $cross_y [expr {$centre + 4}] -5
+    name_net gate1_$side metal3 [expr {$centre + 2}] -12 [expr {$centre + 4}] -10 0
+
+    # Cross its top plate to the other node 1
+    set own_y [expr {$side eq "p" ? $route_low : $route_high}]
+    set own_tap [expr {$tap_low + $own_y - $route_low}]
+    rect metal4 [expr {$centre - 0.8}] [expr {min($cross_y, $own_y) - 0.8}] [expr {$centre + 0.8}] [expr {max($cross_y, $own_y) + 0.8}]
+    rect metal4 [expr {-$tap_x - 0.8}] [expr {$own_y - 0.8}] [expr {$centre + 0.8}] [expr {$own_y + 0.8}]
+    rect metal5 [expr {-$tap_x - 0.8}] [expr {$own_y - 0.8}] [expr {-$tap_x + 0.8}] [expr {$own_tap + 0.8}]
+    rect via4 [expr {-$tap_x - 0.6}] [expr {$own_y - 0.6}] [expr {-$tap_x + 0.6}] [expr {$own_y + 0.6}]
+    rect via4 [expr {-$tap_x - 0.6}] [expr {$own_tap - 0.6}] [expr {-$tap_x + 0.6}] [expr {$own_tap + 0.6}]
+    rect metal4 [expr {-$tap_x - 0.8}] [expr {$own_tap - 0.8}] [expr {-$tap_x + 0.8}] [expr {$own_tap + 0.8}]
+    rect via3 [expr {-$tap_x - 0.5}] [expr {$own_tap - 0.5}] [expr {-$tap_x + 0.5}] [expr {$own_tap + 0.5}]
 
     # Return the M1 source and the capacitor spines to the ring
     set bottom [expr {$ring_bottom - 0.5}]

@@ -54,6 +54,14 @@ XC3BN gate3_n vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27  $ C3 half 110 fF, eq
 XC4AN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut from 55 fF on the balanced balun for M4 to share evenly
 XC4BN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut from 55 fF on the balanced balun for M4 to share evenly
 
+* Cross-couple the M1 gates to the other side's node 1
+* Each carries the other side's node 1 on its top plate and this side's
+* gate 1 on its bottom plate. In the differential mode it gives the gate a
+* capacitance of C (1 - A), with A M1's gain into node 1, which rises as A
+* compresses with drive while the Miller part of Cgd, Cgd (1 + A), falls.
+XXCP node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ 160 fF, with about 8 fF of wiring, and 9.2 um takes the low range's differential mu below 1 at ss_hot_high
+XXCN node1_p gate1_n sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ 160 fF, with about 8 fF of wiring, and 9.2 um takes the low range's differential mu below 1 at ss_hot_high
+
 * Stack the positive side
 XM1P node1_p gate1_p vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ about 40 mA peak a side at P1dB into 120 ohm, from 3.4 mA idle
 XM2P node2_p gate2_p node1_p node1_p sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ same as M1 for equal shares

@@ -29,9 +29,9 @@ def driver(p_size=3.41, n_size=3.41, p_wiring="1.5e-15", n_wiring="1.5e-15", ext
     ]) + "\n"
 
 
-def bound(name):
-    """A row's bound from the driver's configuration."""
-    rows = tomllib.loads((ROOT / "signoff" / "driver.toml").read_text())["spec"]
+def bound(name, block="driver"):
+    """A row's bound from a block's configuration."""
+    rows = tomllib.loads((ROOT / "signoff" / f"{block}.toml").read_text())["spec"]
     return next(row for row in rows if row["name"] == name)
 
 
@@ -86,6 +86,40 @@ def test_imbalanced_case_fails_the_bound():
     assert figures["cneu_difference_ff"] > bound("cneu_balance")["max"]
 
 
+def test_stage_halves_known_answer_and_both_orders():
+    print("reading the stage's cross-coupled halves of 9.2 um, then one 0.05 um wider on each side")
+    text = (CASES / "stage_cross_imbalanced.spice").read_text()
+    equal = text.replace("l=9.25 w=9.25", "l=9.2 w=9.2")
+    figures = measure(equal, "nom", "stage")
+    # 2.0 fF/um2 times (9.2 + 0.15) squared is 174.845 fF, with 0.21 fF of wiring
+    assert figures["cross_p_ff"] == pytest.approx(174.845 + 0.21)
+    assert figures["cross_difference_ff"] == pytest.approx(0.0, abs=1e-9)
+    p_wider = measure(equal.replace("X3 node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 l=9.2 w=9.2",
+                                    "X3 node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 l=9.25 w=9.25"), "nom", "stage")
+    n_wider = measure(text, "nom", "stage")
+    for figures in (p_wider, n_wider):
+        # 2.0 fF/um2 times (9.4 squared less 9.35 squared) is 1.875 fF
+        assert figures["cross_difference_ff"] == pytest.approx(1.875)
+        assert figures["cross_minimum_ff"] == pytest.approx(175.055)
+    assert p_wider["cross_p_ff"] > p_wider["cross_n_ff"]
+    assert n_wider["cross_n_ff"] > n_wider["cross_p_ff"]
+
+
+def test_stage_imbalanced_case_fails_the_bound():
+    print("reading the stage case with the n half drawn 0.05 um wider")
+    figures = measure((CASES / "stage_cross_imbalanced.spice").read_text(), "nom", "stage")
+    assert figures["cross_difference_ff"] > bound("cross_balance", "power_stage")["max"]
+
+
+def test_stage_same_side_capacitors_leave_no_cross_coupling():
+    print("reading each stage MIM returned to its own node 1")
+    text = (CASES / "stage_cross_imbalanced.spice").read_text()
+    text = text.replace("X3 node1_n gate1_p", "X3 node1_p gate1_p").replace("X4 node1_p gate1_n", "X4 node1_n gate1_n")
+    figures = measure(text, "nom", "stage")
+    assert figures["cross_minimum_ff"] == pytest.approx(0.21)
+    assert figures["cross_minimum_ff"] < bound("cross_present", "power_stage")["min"]
+
+
 def test_missing_net_or_garbled_line_fails():
     print("refusing a missing net, a garbled value, a MIM without w and an unknown corner")
     with pytest.raises(MeasurementError):
@@ -98,6 +132,10 @@ def test_missing_net_or_garbled_line_fails():
         measure(driver().replace("Cw1 gate_p outn 1.5e-15", "Cw1 gate_p"), "nom")
     with pytest.raises(MeasurementError):
         measure(driver(), "nokit")
+    with pytest.raises(MeasurementError):
+        measure(driver(), "nom", "stage")
+    with pytest.raises(MeasurementError):
+        measure(driver(), "nom", "amplifier")
 
 
 HEADER = """* tt
