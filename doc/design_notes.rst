@@ -396,6 +396,18 @@ way, the worst strap is at 0.64 of its limit, and the straps were left as
 drawn (``signoff sim signoff/power_stage.toml electromigration`` at tt,
 ss_cold_high and ff_cold_low, 0.64, 0.61 and 0.60).
 
+The first draw of the stage's cross-coupled capacitors wrote each metal5
+route's via4 as 0.8 um squares, and Magic's GDS output found no room for a
+cut in them, so the routes stopped at metal4. Magic draws a via4 area with
+its 0.19 um metal4 border included, and the areas are now 1.2 um.
+
+Its schematic first wrote each capacitor with the gate on the top plate, the
+way the netlist-only tries had added it. The drawn capacitor has the other
+side's node 1 on its top plate, where the metal5 route lands, and the gate on
+the bottom plate, which shares metal3 with the input capacitor. signoff
+refused the extraction as not of this cell, and the schematic now names the
+plates in the drawn order.
+
 Model
 -----
 
@@ -489,6 +501,72 @@ No attempt was run at ss_cold_high or through the chain, bias_step, startup
 and power_low benches. The second attempt is the best one that keeps every
 figure run inside its limit, and it needs the two capacitors drawn before it
 can be judged on the extraction.
+
+On the repaired stand-ins and with all four blocks drawn, the model gave
+-23.0 dBc at ff_cold_low, its worst corner, and -24.1 dBc at best (whole run
+of revision 933f711 in ``.ci/run``). Three more attempts were made on the
+drawn stage, each with the cross-coupled capacitors drawn in
+``layout/power_stage.tcl`` and judged on the extraction with all four blocks
+extracted (``signoff sim`` of the model at the five corners, sparams at
+ss_hot_high and ss_cold_high, the stage bench at ss_cold_high and 3.6 V, and
+power_high at ff_cold_low and ss_cold_low for the crossing rows). The size in
+the table is the drawn MIM, and the extraction adds 7.8 to 8.4 fF of wiring
+between the same nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - IMD3 (dBc), worst corner first
+     - Other figures
+     - Verdict
+   * - 4
+     - 9.2 um cross-coupled MIM, 175 fF and 8.4 fF of wiring
+     - -30.1 ss_cold_low, -32.5 tt, -37.3 ff_cold_low
+     - low range's differential mu 0.982 at ss_hot_high, at 2.51 GHz, where
+       the differential core's output reflection reached 1.012. The same
+       size without the wiring, added by hand to the netlist, read 1.0044.
+     - not taken, the mu row fails
+   * - 5
+     - 8.8 um cross-coupled MIM, 160 fF and 7.8 fF of wiring
+     - -29.2 ss_cold_low, -30.8 tt, -34.1 ss_hot_high, -34.3 ss_cold_high,
+       -34.8 ff_cold_low
+     - low range's differential mu 1.0044 at 0.1 GHz and 1.027 at 2.51 GHz
+       at ss_hot_high, k_min_low 22.1. Stage alone 1.768 V at ss_cold_high
+       and 3.6 V, from 1.835 V. PAE at ff, 85 C, 3.0 V with low passives
+       22.56 %, from 24.09 %, and P1dB there 13.28 dBm. PAE at ss, 85 C with
+       low passives 24.36 %.
+     - taken, revision 11c24b8
+   * - 6
+     - attempt 5 with the stack's idle current raised by a seventh, the
+       bias generator's stack mirror at 32 fingers instead of 28, on the
+       schematic of that block
+     - -30.5 ss_cold_low, -32.8 tt, -35.9 ff_cold_low, -38.7 ss_cold_high,
+       -38.8 ss_hot_high
+     - at ff, 85 C, 3.0 V with low passives PAE fell to 18.27 % and P1dB
+       to 11.64 dBm, both below their limits, and at ff_cold_low the model
+       read 0.80 dB above the transistors
+     - not taken, two crossing rows and the model agreement fail
+
+What bounds the figure. The cross-coupled capacitor gives each M1 gate
+C (1 - A) in the differential mode, with A M1's gain into node 1, and so
+holds the stage's input capacitance, and with it the driver tank's phase,
+as A compresses. The same capacitor feeds node 1 back to the gate in
+antiphase and gives node 1 a negative conductance of about gm C over the
+gate's whole capacitance, which shows first in the low range at
+ss_hot_high, near 2.5 GHz. The two corners that bound the size sit at
+opposite MIM corners. ss_cold_low has low MIM, and reaching -30 dBc there
+took about 152 fF (attempt 4 on the netlist alone). ss_hot_high has high
+MIM, and the mu row held at 199 fF and failed at 207 fF. The kit's MIM
+spreads by 25 % between those corners, so a drawn size that meets -30 dBc
+at ss_cold_low is about 196 fF at ss_hot_high, where the mu of the low
+range, read between attempts 4 and 5, reaches 1 at about 200 fF. Attempt 5
+is 190 fF there and keeps about 5 % of margin. Raising the idle current
+moves the expansion and the phase together, as one resonator at a fixed
+carrier does, and buys the last 1.3 dB only with the PAE and P1dB that the
+expansion holds at ff, 85 C and 3.0 V. The stretch row stays in
+``signoff/pending`` at -29.2 dBc, 6.2 dB nearer than before.
 
 Benches
 -------
