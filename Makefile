@@ -6,7 +6,7 @@ PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 BLOCKS := power_stage driver bias_divider bias_generator
 MAGIC_RC := $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sweep-check sim test signoff plots layout packages extracted crossings frequency model-sweeps
+.PHONY: mismatch sweep-check sim test signoff plots layout packages extracted crossings frequency model-sweeps
 
 # Install the Python packages
 # pip runs only when an import fails, so that a machine that has them stays offline.
@@ -84,3 +84,8 @@ model-sweeps: extracted packages
 # Hold a steady tone at the sweep's input P1dB outside CI
 sweep-check: extracted packages
 	python3 scripts/sweep_check.py
+
+# Record a 2:1 VSWR load at eight phases outside CI
+# MISMATCH_OUT=DIR puts the run folders elsewhere than build/signoff/mismatch.
+mismatch: extracted packages
+	python3 scripts/mismatch.py --out $(or $(MISMATCH_OUT),build/signoff/mismatch)
