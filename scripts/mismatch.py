@@ -57,11 +57,27 @@ NETWORKS = [
 ]
 
 # Mends tried at every phase whose stress passes the limit
-# Each is a change that the integrator controls, given as its deck parameters
-# and the drive against the matched input P1dB.
+# Each is a change that the integrator controls. A pad of L dB before the
+# load is run as the load that it presents at f0, a reflection 2L dB smaller
+# at the same phase, realized as the test load is.
+@dataclass
+class Mend:
+    label: str
+    what: str
+    at: dict = field(default_factory=dict)
+    drive_db: float = 0.0
+    pad_db: float = 0.0
+
+
 MENDS = [
-    ("supply 3.3 V", {"vdd": 3.3}, 0.0),
-    ("drive 1 dB lower", {}, -1.0),
+    Mend("supply 3.3 V", "the same tone and load at 3.3 V, with the same generator level",
+         at={"vdd": 3.3}),
+    Mend("drive 1 dB lower", "the same load at 3.6 V, with the generator 1 dB below the "
+         "matched input P1dB", drive_db=-1.0),
+    Mend("1 dB pad", "the same tone at 3.6 V into the load that a 1 dB resistive pad before "
+         "the 2:1 load presents at f0, a reflection of 0.265 at the same phase, realized as "
+         "R with a series L or C. The power that reaches the 2:1 load is 1 dB below the "
+         "output given", pad_db=1.0),
 ]
 
 SWEEP_FIGURES = ["input_p1db_dbm", "p1db_dbm", "vds_peak_v"] + [
@@ -136,9 +152,12 @@ def network_named(name):
     raise SystemExit(f"mismatch: no network {name}")
 
 
-def test_load(phase_deg, vswr=VSWR, port_ohm=PORT_OHM):
-    """Resistance and reactance at f0 of a load of the given VSWR and reflection phase."""
-    magnitude = (vswr - 1) / (vswr + 1)
+def test_load(phase_deg, vswr=VSWR, port_ohm=PORT_OHM, pad_db=0.0):
+    """Resistance and reactance at f0 of a load of the given VSWR and reflection phase.
+
+    A lossless pad of pad_db before the load cuts the reflection by twice that.
+    """
+    magnitude = (vswr - 1) / (vswr + 1) * 10 ** (-2 * pad_db / 20)
     gamma = magnitude * cmath.exp(1j * math.radians(phase_deg))
     load = port_ohm * (1 + gamma) / (1 - gamma)
     resistance = round(load.real, 6)
@@ -273,18 +292,18 @@ def read_limit(path, row=STRESS_ROW):
 
 def tone_runs(network, corner, sweep, phases, mend=None):
     """The tones of one network and corner at the sweep's input P1dB, or failed ones."""
-    label, overrides, offset_db = mend if mend else ("", {}, 0.0)
+    mend = mend or Mend("", "")
     runs = []
     for phase in phases:
-        resistance, reactance = test_load(phase)
-        run = Run(kind="mend" if mend else "tone", network=network.name, corner=corner,
-                  phase_deg=float(phase), mend=label)
+        resistance, reactance = test_load(phase, pad_db=mend.pad_db)
+        run = Run(kind="mend" if mend.label else "tone", network=network.name, corner=corner,
+                  phase_deg=float(phase), mend=mend.label)
         if sweep.failed:
             run.problems.append("not run, because its matched sweep failed")
         else:
-            tone_dbm = round(sweep.figures["input_p1db_dbm"] + offset_db, 4)
+            tone_dbm = round(sweep.figures["input_p1db_dbm"] + mend.drive_db, 4)
             run.at = {"vdd": SUPPLY_V, "tone_dbm": tone_dbm, "load_ohm": resistance,
-                      "load_reactance": reactance, **overrides}
+                      "load_reactance": reactance, **mend.at}
         runs.append(run)
     return runs
 
@@ -365,7 +384,7 @@ def run_record(arguments, limit):
 def sort_runs(runs):
     kinds = {"sweep": 0, "tone": 1, "mend": 2}
     networks = [network.name for network in NETWORKS]
-    mends = [label for label, _, _ in MENDS]
+    mends = [mend.label for mend in MENDS]
     return sorted(runs, key=lambda run: (
         networks.index(run.network), kinds[run.kind], CORNERS.index(run.corner)
         if run.corner in CORNERS else len(CORNERS), run.corner, run.phase_deg,
@@ -451,13 +470,13 @@ def power_table(runs):
 def mend_table(runs, limit):
     """Worst peak Vds before and after each mend, a row an overstressed phase."""
     header = ["corner", "phase (degrees)", "at 3.6 V and P1dB drive (V)"] + [
-        f"{label} (V)" for label, _, _ in MENDS] + [f"output, {label} (dBm)" for label, _, _ in MENDS]
+        f"{mend.label} (V)" for mend in MENDS] + [f"output, {mend.label} (dBm)" for mend in MENDS]
     lines = []
     for tone in overstressed(runs, limit):
         cells = [tone.corner, f"{tone.phase_deg:.0f}", volts(tone.figures["vds_peak_v"], limit)]
         outputs = []
-        for label, _, _ in MENDS:
-            trial = [run for run in runs if run.kind == "mend" and run.mend == label
+        for mend in MENDS:
+            trial = [run for run in runs if run.kind == "mend" and run.mend == mend.label
                      and run.network == tone.network and run.corner == tone.corner
                      and run.phase_deg == tone.phase_deg]
             if not trial:
@@ -700,10 +719,7 @@ def write_page(page, runs, record, limit):
                  "At each of these phases the same tone ran again with each change below,",
                  "on the same network, corner and load. Each cell gives the worst device's",
                  "peak Vds and which device it is.", ""]
-        text += table(["mend", "what was run"], [
-            [label, f"the tone at {changes['vdd']:g} V, with the same generator level"
-             if "vdd" in changes else f"the tone {abs(offset):g} dB below the matched input P1dB, at 3.6 V"]
-            for label, changes, offset in MENDS])
+        text += table(["mend", "what was run"], [[mend.label, mend.what] for mend in MENDS])
         for network in NETWORKS:
             at_network = [run for run in runs if run.network == network.name]
             if overstressed(at_network, limit):

@@ -124,6 +124,13 @@ def test_tones_take_the_sweep_level():
     sweep = record.Run(kind="sweep", network="balanced", corner="tt",
                        figures={"input_p1db_dbm": -3.26154})
     tones = record.tone_runs(record.network_named("balanced"), "tt", sweep, [90],
-                             ("drive 1 dB lower", {}, -1.0))
+                             record.MENDS[1])
     assert tones[0].at == {"vdd": 3.6, "tone_dbm": -4.2615, "load_ohm": 40.0, "load_reactance": 30.0}
     assert tones[0].kind == "mend"
+
+
+def test_pad_cuts_the_reflection_twice():
+    print("computing the load behind a 1 dB pad at 0 degrees")
+    resistance, reactance = record.test_load(0, pad_db=1.0)
+    assert reactance == 0.0
+    assert (resistance - 50) / (resistance + 50) == pytest.approx(10 ** -0.1 / 3, rel=1e-6)
