@@ -231,6 +231,10 @@ record page, failures too.
      - power sweeps on transistors from 2.40 to 2.48 GHz at tt and
        ss_hot_high
      - ``doc/frequency_sweep.rst``
+   * - ``make mismatch``
+     - the high-range tone at 3.6 V and P1dB drive into a 2:1 VSWR load at
+       eight phases, through both output networks, at tt and ss_cold_high
+     - ``doc/mismatch.rst``
    * - ``make crossings``
      - each block's shortest bench at the 16 crossings of process,
        temperature, supply and passives, with the power sweep where a row
@@ -262,6 +266,24 @@ and a PAE of 24.0 % at 2.40 GHz and a gain of 18.0 dB at 2.48 GHz, each
 inside its limit.
 
 .. image:: frequency_sweep.png
+
+Load mismatch
+-------------
+
+This record is beyond the specification, and no row judges it. It tells you
+what a 2:1 VSWR load at the 50 ohm port does to the stacks, at 3.6 V and with
+the generator at each corner's matched input P1dB, at eight phases of the
+load's reflection, through the balanced transformer baluns and through the
+lattice baluns, at tt and ss_cold_high. ``make mismatch`` runs it and writes
+``doc/mismatch.rst``, which gives every device's peak Vds on each side, the
+output power, the supply current, the drains' DC level, whether each tone
+settled, the load that the drains see and what was tried at each phase where
+a device passes 2.0 V. The table below is generated with that page, on
+transistors with all four blocks extracted. The first peak is that of the
+matched sweep, the highest is over the eight phases, with its device and
+phase.
+
+.. include:: datasheet_mismatch.rst
 
 Off-core networks
 -----------------

@@ -493,6 +493,29 @@ def mend_table(runs, limit):
     return table(header, lines)
 
 
+def mend_verdicts(runs, limit):
+    """One sentence a mend on how many overstressed tones it brought within the limit."""
+    tones = overstressed(runs, limit)
+    lines = []
+    for mend in MENDS:
+        trials = [run for run in runs if run.kind == "mend" and run.mend == mend.label]
+        finished = [run for run in trials if not run.failed]
+        within = [run for run in finished if run.figures["vds_peak_v"] <= limit]
+        sentence = (f"- {mend.label}: run at {len(trials)} of the {len(tones)} overstressed "
+                    f"tones, {len(within)} of them at or below {limit:g} V")
+        if len(finished) < len(trials):
+            sentence += f", {len(trials) - len(finished)} failed"
+        if finished:
+            worst = max(finished, key=lambda run: run.figures["vds_peak_v"])
+            sentence += (f". Its highest peak is {worst.figures['vds_peak_v']:.3f} V "
+                         f"({worst_device(worst)[0]}, {worst.network}, {worst.corner}, "
+                         f"{worst.phase_deg:.0f} degrees).")
+        else:
+            sentence += "."
+        lines += wrap(sentence, "  ")
+    return ["Measured, on the tones above:", ""] + lines
+
+
 def summary(runs, network, corner, limit):
     """The main figures of one network and corner, or None when nothing finished."""
     sweep = [run for run in runs if run.kind == "sweep" and run.network == network.name
@@ -725,7 +748,8 @@ def write_page(page, runs, record, limit):
             if overstressed(at_network, limit):
                 text += [f"Through the {network.title}:", ""]
                 text += mend_table(at_network, limit)
-        text += MEND_REASONING + [""]
+        text += mend_verdicts(runs, limit) + [""]
+        text += mend_reasoning(runs, limit) + [""]
 
     # List the failures
     text += ["Failures", "--------", ""]
@@ -750,20 +774,28 @@ def write_page(page, runs, record, limit):
     page.write_text("\n".join(text))
 
 
-# The mending text that no run of the record measured
-MEND_REASONING = [
-    "The lower supply and the lower drive are the two mends measured here. The",
-    "other mends below are reasoning only and were not run.",
-    "",
-    "- A network that limits the load's excursion at the port, such as an",
-    "  isolator, or a resistive pad of L dB, which cuts the reflection that",
-    "  reaches the balun by 2L dB at the cost of L dB of output power.",
-    "- A larger C4, which shifts swing from M4 to the lower devices. The stack",
-    "  is tuned for 50 ohm, and every gate capacitor change moves the matched",
-    "  stress rows too, so it needs the stage's own rows rerun.",
-    "- A supply or drive control in the radio that lowers either when its",
-    "  detector sees the reflected power rise.",
-]
+def mend_reasoning(runs, limit):
+    """The mends that no run of the record measured, as reasoning."""
+    devices = sorted({device.upper() for run in overstressed(runs, limit) for device in DEVICES
+                      for side in SIDES if run.figures[f"vds_peak_{device}{side}_v"] > limit})
+    if len(devices) > 1:
+        spread = (f"It cannot serve every phase, because {' and '.join(devices)} each pass the "
+                  "limit at some phase, and a capacitor that takes swing off one device puts it "
+                  "on another.")
+    else:
+        spread = f"Only {devices[0]} passes the limit, so one such change could serve every phase."
+    lines = ["The mends below were not run and are reasoning only.", ""]
+    lines += wrap("- An isolator or a larger pad at the port. A pad of L dB cuts the reflection "
+                  "that reaches the balun by 2L dB and costs L dB of output power, and the pad "
+                  "column above shows what 1 dB does.", "  ")
+    lines += wrap("- A gate capacitor change that moves swing off the device over the limit. "
+                  f"{spread} Every change of C2 to C4 also moves the matched stress rows, so it "
+                  "needs the stage's own rows rerun. None was tried here, since the stage's "
+                  "netlist lies outside this record.", "  ")
+    lines += wrap("- A supply or drive control in the radio that lowers either when a detector "
+                  "sees the reflected power rise, as the supply and drive columns above measure "
+                  "at one fixed setting.", "  ")
+    return lines
 
 
 def wrap(sentence, indent="", width=78):
