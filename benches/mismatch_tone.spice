@@ -3,6 +3,9 @@
 .include $ROOT/benches/sweep_schedule.spice
 .include $ROOT/benches/power_circuit.spice
 
+* Signal generator
+Bgenerator generator 0 V = v(envelope)*sin(2*3.14159265358979*f0*time)
+
 * Test load
 * This is a test load at the 50 ohm port, as a load-pull tuner would present,
 * not a stand-in for a board part, so its elements are ideal. It is load_ohm in
@@ -27,6 +30,8 @@ Cload between 0 {load_reactance < 0 ? -1/(load_omega*load_reactance) : 1e-6}
 * script reads the load from its AC copy anyway.
 Rbleed port 0 1meg
 .ends
+
+* Load the port with the test load
 Xload rfout test_load
 
 * Impedance probes

@@ -1,9 +1,13 @@
 * DAESP power sweep body
 
 .include $ROOT/benches/sweep_schedule.spice
+
 .include $ROOT/benches/power_circuit.spice
 
-* 50 ohm load
+* Signal generator
+Bgenerator generator 0 V = v(envelope)*sin(2*3.14159265358979*f0*time)
+
+* Load the port with 50 ohm
 Rload rfout 0 50
 
 .control
