@@ -271,19 +271,29 @@ Load mismatch
 -------------
 
 This record is beyond the specification, and no row judges it. It tells you
-what a 2:1 VSWR load at the 50 ohm port does to the stacks, at 3.6 V and with
-the generator at each corner's matched input P1dB, at eight phases of the
-load's reflection, through the balanced transformer baluns and through the
-lattice baluns, at tt and ss_cold_high. ``make mismatch`` runs it and writes
-``doc/mismatch.rst``, which gives every device's peak Vds on each side, the
-output power, the supply current, the drains' DC level, whether each tone
-settled, the load that the drains see and what was tried at each phase where
-a device passes 2.0 V. The table below is generated with that page, on
-transistors with all four blocks extracted. The first peak is that of the
-matched sweep, the highest is over the eight phases, with its device and
-phase.
+what a 2:1 VSWR load at the 50 ohm port does to the stacks. The generator sits
+at each corner's matched input P1dB at 3.6 V, and the load's reflection takes
+eight phases 45 degrees apart, through the balanced transformer baluns and
+through the lattice baluns, at tt and ss_cold_high. ``make mismatch`` runs it
+and writes ``doc/mismatch.rst``, which gives every device's peak Vds on each
+side, the output power, the supply current, the drains' DC level, whether each
+tone settled, the load that the drains see and what was tried at each phase
+where a device passes 2.0 V. The same command writes the table and the text
+below, so that both follow its last run. The first peak in the table is that
+of the matched sweep at 3.6 V, and the highest is over the eight phases, with
+its device and phase.
 
 .. include:: datasheet_mismatch.rst
+
+The share of the port's reflection that reaches the drains is set by the loss
+of the output network. A lossless network keeps the magnitude of a reflection,
+so in the record only the Q = 10 loss of the stand-ins takes a share of it.
+What follows is reasoning and was not simulated. A board balun with less loss
+than the stand-ins passes more of the reflection to the drains, so the stress
+at its worst phase can lie above the figures here. The port phase at which the
+stress peaks follows the network's own phase shift, which differs between the
+two stand-ins, so judge your balun by the drains' reflection that the record
+page gives for each tone and not by the port phase.
 
 Off-core networks
 -----------------

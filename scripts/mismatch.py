@@ -37,6 +37,9 @@ BLOCKS = ("power_stage", "driver", "bias_divider", "bias_generator")
 DEVICES = ("m1", "m2", "m3", "m4")
 SIDES = ("p", "n")
 
+# Units that stay on the line of their number when text is wrapped
+UNITS = ("V", "mV", "dB", "dBm", "mA", "ohm", "degrees", "%")
+
 AT = re.compile(rf"(\w+)=({NUMBER})")
 
 
@@ -64,6 +67,7 @@ NETWORKS = [
 class Mend:
     label: str
     what: str
+    phrase: str = ""
     at: dict = field(default_factory=dict)
     drive_db: float = 0.0
     pad_db: float = 0.0
@@ -71,13 +75,13 @@ class Mend:
 
 MENDS = [
     Mend("supply 3.3 V", "the same tone and load at 3.3 V, with the same generator level",
-         at={"vdd": 3.3}),
+         "At 3.3 V", at={"vdd": 3.3}),
     Mend("drive 1 dB lower", "the same load at 3.6 V, with the generator 1 dB below the "
-         "matched input P1dB", drive_db=-1.0),
-    Mend("1 dB pad", "the same tone at 3.6 V into the load that a 1 dB resistive pad before "
-         "the 2:1 load presents at f0, a reflection of 0.265 at the same phase, realized as "
-         "R with a series L or C. The power that reaches the 2:1 load is 1 dB below the "
-         "output given", pad_db=1.0),
+         "matched input P1dB", "With the drive 1 dB lower", drive_db=-1.0),
+    Mend("1 dB pad", "the same tone at 3.6 V into the load that a matched 1 dB resistive pad "
+         "before the 2:1 load presents at f0, a reflection of 0.265 at the same phase, realized "
+         "as R with a series L or C. The power that reaches the 2:1 load is 1.2 dB below the "
+         "output given", "Behind a 1 dB pad", pad_db=1.0),
 ]
 
 SWEEP_FIGURES = ["input_p1db_dbm", "p1db_dbm", "vds_peak_v"] + [
@@ -155,7 +159,7 @@ def network_named(name):
 def test_load(phase_deg, vswr=VSWR, port_ohm=PORT_OHM, pad_db=0.0):
     """Resistance and reactance at f0 of a load of the given VSWR and reflection phase.
 
-    A lossless pad of pad_db before the load cuts the reflection by twice that.
+    A matched resistive pad of pad_db before the load cuts the reflection by twice that.
     """
     magnitude = (vswr - 1) / (vswr + 1) * 10 ** (-2 * pad_db / 20)
     gamma = magnitude * cmath.exp(1j * math.radians(phase_deg))
@@ -165,6 +169,20 @@ def test_load(phase_deg, vswr=VSWR, port_ohm=PORT_OHM, pad_db=0.0):
     if abs(reactance) < 1e-6:
         reactance = 0.0
     return resistance, reactance
+
+
+def reflection_of(resistance, reactance, port_ohm=PORT_OHM):
+    """Reflection of a load against the port's 50 ohm."""
+    load = complex(resistance, reactance)
+    return (load - port_ohm) / (load + port_ohm)
+
+
+def pad_delivery_db(pad_db, vswr=VSWR):
+    """Power into the load behind a matched pad against the power into the pad, in dB."""
+    magnitude = (vswr - 1) / (vswr + 1)
+    behind = 1 - magnitude ** 2
+    before = 1 - magnitude ** 2 * 10 ** (-4 * pad_db / 20)
+    return -pad_db + 10 * math.log10(behind / before)
 
 
 def harmonic_load(resistance, reactance, harmonic):
@@ -493,6 +511,13 @@ def mend_table(runs, limit):
     return table(header, lines)
 
 
+def delivered_dbm(run):
+    """Power that reaches the 2:1 load, behind the run's pad if it has one."""
+    mend = [mend for mend in MENDS if mend.label == run.mend]
+    pad_db = mend[0].pad_db if mend else 0.0
+    return run.figures["output_dbm"] + pad_delivery_db(pad_db)
+
+
 def mend_verdicts(runs, limit):
     """One sentence a mend on how many overstressed tones it brought within the limit."""
     tones = overstressed(runs, limit)
@@ -501,19 +526,27 @@ def mend_verdicts(runs, limit):
         trials = [run for run in runs if run.kind == "mend" and run.mend == mend.label]
         finished = [run for run in trials if not run.failed]
         within = [run for run in finished if run.figures["vds_peak_v"] <= limit]
-        sentence = (f"- {mend.label}: run at {len(trials)} of the {len(tones)} overstressed "
-                    f"tones, {len(within)} of them at or below {limit:g} V")
+        sentence = (f"- {mend.phrase}, {len(within)} of the {len(tones)} overstressed tones "
+                    f"{'stays' if len(within) == 1 else 'stay'} at or below {limit:.1f} V")
+        if len(trials) < len(tones):
+            sentence += f", {len(tones) - len(trials)} not run"
         if len(finished) < len(trials):
             sentence += f", {len(trials) - len(finished)} failed"
         if finished:
             worst = max(finished, key=lambda run: run.figures["vds_peak_v"])
-            sentence += (f". Its highest peak is {worst.figures['vds_peak_v']:.3f} V "
-                         f"({worst_device(worst)[0]}, {worst.network}, {worst.corner}, "
-                         f"{worst.phase_deg:.0f} degrees).")
+            losses = []
+            for trial in finished:
+                tone = [run for run in tones if (run.network, run.corner, run.phase_deg)
+                        == (trial.network, trial.corner, trial.phase_deg)]
+                losses.append(delivered_dbm(tone[0]) - delivered_dbm(trial))
+            sentence += (f". The highest peak is {worst.figures['vds_peak_v']:.3f} V "
+                         f"({worst_device(worst)[0]} through the {network_named(worst.network).title}"
+                         f" at {worst.corner}, {worst.phase_deg:.0f} degrees), and the power that "
+                         f"reaches the 2:1 load falls by {span(min(losses), max(losses), '.1f')} dB.")
         else:
             sentence += "."
         lines += wrap(sentence, "  ")
-    return ["Measured, on the tones above:", ""] + lines
+    return ["Measured at those phases, with the same network, corner and load:", ""] + lines
 
 
 def summary(runs, network, corner, limit):
@@ -548,8 +581,10 @@ def datasheet_table(runs, record, limit):
         for corner in CORNERS:
             found = summary(runs, network, corner, limit)
             sweep = found["sweep"]
-            matched = "run failed" if sweep is None or sweep.failed else \
-                f"{sweep.figures['vds_peak_v']:.2f} V"
+            if sweep is None:
+                lines.append([network.title, corner, "not run", "not run", "", "", ""])
+                continue
+            matched = "run failed" if sweep.failed else f"{sweep.figures['vds_peak_v']:.2f} V"
             if "worst" not in found:
                 lines.append([network.title, corner, matched, "every tone failed", "", "", ""])
                 continue
@@ -567,9 +602,98 @@ def datasheet_table(runs, record, limit):
                           settled])
     text = [f".. Generated by scripts/mismatch.py at revision {record['revision']} from signoff "
             "sim runs. Do not edit by hand.", ""]
-    return text + table(["output network", "corner", "peak Vds, 50 ohm",
-                         "highest peak Vds, 2:1 VSWR", f"phases above {limit:g} V",
-                         "output power", "settled"], lines)
+    text += wrap(f"The table and the text below come from ``{record['command']}`` at revision "
+                 f"{record['revision']}, on transistors with all four blocks extracted, at tt and "
+                 "ss_cold_high.") + [""]
+    text += table(["output network", "corner", "peak Vds, 50 ohm",
+                   "highest peak Vds, 2:1 VSWR", f"phases above {limit:.1f} V",
+                   "output power", "settled"], lines)
+    return text + balun_share(runs, limit) + overstress_text(runs, limit)
+
+
+def balun_share(runs, limit):
+    """Sentences on how much of the port's mismatch and stress each output network takes."""
+    text = []
+    for network in NETWORKS:
+        ratios, rises = [], []
+        for corner in CORNERS:
+            found = summary(runs, network, corner, limit)
+            sweep = found["sweep"]
+            if "worst" not in found or sweep is None or sweep.failed:
+                continue
+            ratios += [run.figures["reflection_ratio"] for run in found["finished"]]
+            rise = found["worst"].figures["vds_peak_v"] - sweep.figures["vds_peak_v"]
+            rises.append(f"{rise * 1e3:+.0f} mV at {corner}")
+        if not ratios:
+            text += wrap(f"No tone through the {network.title} finished, so its share is not "
+                         "known.") + [""]
+            continue
+        low, high = min(ratios), max(ratios)
+        text += wrap(
+            f"Through the {network.title}, {span(low, high)} of the port's reflection of "
+            f"1/3 reaches the drains over the eight phases, so the network's loss takes "
+            f"{span(100 * (1 - high), 100 * (1 - low), '.0f')} % of its magnitude. The highest peak Vds over the "
+            f"phases moves from the matched sweep's by {' and '.join(rises)}.") + [""]
+    return text + network_comparison(runs, limit)
+
+
+def network_comparison(runs, limit):
+    """A sentence setting the second network's share and stress against the first's."""
+    first, second = NETWORKS
+    shares, peaks = {}, {}
+    for network in NETWORKS:
+        for corner in CORNERS:
+            found = summary(runs, network, corner, limit)
+            if "worst" not in found:
+                continue
+            shares.setdefault(network.name, []).extend(
+                run.figures["reflection_ratio"] for run in found["finished"])
+            peaks[(network.name, corner)] = found["worst"].figures["vds_peak_v"]
+    if first.name not in shares or second.name not in shares:
+        return []
+    mean = {name: sum(values) / len(values) for name, values in shares.items()}
+    passes = "less" if mean[second.name] < mean[first.name] else "more"
+    differences = []
+    for corner in CORNERS:
+        if (first.name, corner) in peaks and (second.name, corner) in peaks:
+            difference = peaks[(second.name, corner)] - peaks[(first.name, corner)]
+            differences.append(f"{'higher' if difference > 0 else 'lower'} by "
+                               f"{abs(difference) * 1e3:.0f} mV at {corner}")
+    sentence = (f"The {second.title} pass {passes} of the reflection to the drains than the "
+                f"{first.title}, {mean[second.name]:.2f} against {mean[first.name]:.2f} on "
+                "average over the phases and corners")
+    if differences:
+        sentence += (f", and their highest peak Vds is {' and '.join(differences)}")
+    return wrap(sentence + ".") + [""]
+
+
+def overstress_text(runs, limit):
+    """Sentences on where a device passes the limit and what was measured to mend it."""
+    text = []
+    over_any = overstressed(runs, limit)
+    if not over_any:
+        return wrap(f"No stack device passes {limit:.1f} V at any phase, through either network, "
+                    "at either corner, so no mend was run.") + [""]
+    for network in NETWORKS:
+        for corner in CORNERS:
+            over = summary(runs, network, corner, limit).get("over", [])
+            if not over:
+                continue
+            devices = sorted({f"{device.upper()}{side}" for run in over for device in DEVICES
+                              for side in SIDES
+                              if run.figures[f"vds_peak_{device}{side}_v"] > limit})
+            worst = max(over, key=lambda run: run.figures["vds_peak_v"])
+            angles = [run.figures["drain_phase_deg"] for run in over]
+            text += wrap(
+                f"Through the {network.title} at {corner}, {' and '.join(devices)} "
+                f"{'pass' if len(devices) > 1 else 'passes'} "
+                f"{limit:.1f} V at {phases_text([run.phase_deg for run in over])} degrees, "
+                f"{worst.figures['vds_peak_v']:.3f} V at worst ({worst_device(worst)[0]}, "
+                f"{worst.phase_deg:.0f} degrees). There the drains' own reflection lies at "
+                f"{span(min(angles), max(angles), '.0f')} degrees.") + [""]
+    text += mend_verdicts(runs, limit) + [""]
+    text += mend_reasoning(runs, limit) + [""]
+    return text
 
 
 def write_page(page, runs, record, limit):
@@ -593,7 +717,7 @@ def write_page(page, runs, record, limit):
         "at eight phases of the load's reflection, through the balanced transformer",
         "baluns and through the lattice baluns, at tt and ss_cold_high. It is beyond",
         "the specification, no row judges it, and the limit beside it is the",
-        f"specification's {STRESS_ROW} row, {limit:g} V, quoted for comparison. It is",
+        f"specification's {STRESS_ROW} row, {limit:.1f} V, quoted for comparison. It is",
         "generated by scripts/mismatch.py.",
         "",
         "Running the record",
@@ -644,12 +768,14 @@ def write_page(page, runs, record, limit):
         "The run",
         "-------",
         "",
-        f"The figures below come from ``{record['command']}`` at revision",
-        f"{record['revision']}, on transistors with all four blocks extracted and",
-        f"merged, {len(runs) - len([run for run in failed if not run.command])} runs in all.",
-        f"They took {record['cpu_minutes']:.1f} CPU minutes (user and system, signoff and",
-        f"ngspice) and {record['wall_minutes']:.1f} minutes of wall time, {record['jobs']} runs at a time.",
     ]
+    simulated = len(runs) - len([run for run in failed if not run.command])
+    text += wrap(f"The figures below come from ``{record['command']}`` at revision "
+                 f"{record['revision']}, on transistors with all four blocks extracted and merged, "
+                 f"{simulated} runs in all. They took {record['cpu_minutes']:.1f} CPU minutes "
+                 "(user and system, signoff and ngspice) and "
+                 f"{record['wall_minutes']:.1f} minutes of wall time, {record['jobs']} runs at a "
+                 "time.")
     if record["changed"]:
         text += [f"The working tree differed from that revision in {', '.join(record['changed'])}."]
     else:
@@ -689,7 +815,7 @@ def write_page(page, runs, record, limit):
         title = f"Through the {network.title}"
         text += [title, "-" * len(title), "",
                  "Peak Vds of each stack device on each side over the tone's last 50",
-                 f"cycles, bold above {limit:g} V.", ""]
+                 f"cycles, bold above {limit:.1f} V.", ""]
         text += stress_table(at_network, limit)
         text += ["Output power into the test load, supply current, the drains' DC mean on",
                  "each side, the change of the output amplitude from the 50 cycles",
@@ -708,12 +834,11 @@ def write_page(page, runs, record, limit):
                         f"{found['worst_device']} at {worst.phase_deg:.0f} degrees, against "
                         f"{sweep.figures['vds_peak_v']:.3f} V into 50 ohm. ")
             if over:
-                sentence += (f"A device passes {limit:g} V at {phases_text([r.phase_deg for r in over])} "
+                sentence += (f"A device passes {limit:.1f} V at {phases_text([r.phase_deg for r in over])} "
                              "degrees. ")
             else:
-                sentence += f"No device passes {limit:g} V. "
-            sentence += (f"Between {low:.2f} and {high:.2f} of the port's reflection reaches the "
-                         "drains.")
+                sentence += f"No device passes {limit:.1f} V. "
+            sentence += f"{span(low, high)} of the port's reflection reaches the drains."
             text += wrap(sentence) + [""]
 
     # Say where the stress passes the limit and what mends it
@@ -735,7 +860,7 @@ def write_page(page, runs, record, limit):
                              f"{run.figures['matched_real_ohm']:.1f} + "
                              f"j{run.figures['matched_imag_ohm']:.1f} ohm matched.", "  ")
     if not any_over:
-        text += [f"No device passed {limit:g} V in any finished tone, so no mend was run."]
+        text += [f"No device passed {limit:.1f} V in any finished tone, so no mend was run."]
     text += [""]
     if any_over:
         text += ["Measured mends", "~~~~~~~~~~~~~~", "",
@@ -783,34 +908,45 @@ def mend_reasoning(runs, limit):
                   "limit at some phase, and a capacitor that takes swing off one device puts it "
                   "on another.")
     else:
-        spread = f"Only {devices[0]} passes the limit, so one such change could serve every phase."
+        spread = (f"Only {devices[0]} passes the limit, so one change that moves swing from it "
+                  "to the other devices might serve every phase, if they keep their margin at "
+                  "the same phases.")
     lines = ["The mends below were not run and are reasoning only.", ""]
     lines += wrap("- An isolator or a larger pad at the port. A pad of L dB cuts the reflection "
-                  "that reaches the balun by 2L dB and costs L dB of output power, and the pad "
-                  "column above shows what 1 dB does.", "  ")
+                  "that reaches the balun by 2L dB and takes L dB of the power that passes it, "
+                  "and the 1 dB pad above was measured.", "  ")
     lines += wrap("- A gate capacitor change that moves swing off the device over the limit. "
                   f"{spread} Every change of C2 to C4 also moves the matched stress rows, so it "
-                  "needs the stage's own rows rerun. None was tried here, since the stage's "
-                  "netlist lies outside this record.", "  ")
+                  "needs the stage's own rows rerun. No such change was simulated here.", "  ")
     lines += wrap("- A supply or drive control in the radio that lowers either when a detector "
-                  "sees the reflected power rise, as the supply and drive columns above measure "
-                  "at one fixed setting.", "  ")
+                  "sees the reflected power rise. The lower supply and drive above were measured "
+                  "at one fixed setting each, not as a control loop.", "  ")
     return lines
 
 
 def wrap(sentence, indent="", width=78):
-    """Wrap a sentence into lines of at most width characters."""
+    """Wrap a sentence into lines of at most width characters, each unit beside its number."""
     words = sentence.split()
     lines, line = [], ""
     for word in words:
         if line and len(line) + 1 + len(word) > width:
+            carried = ""
+            if word.rstrip(".,)") in UNITS and " " in line.strip():
+                line, carried = line.rsplit(" ", 1)
             lines.append(line)
-            line = indent + word
+            line = indent + (f"{carried} {word}" if carried else word)
         else:
             line = f"{line} {word}" if line else word
     if line:
         lines.append(line)
     return lines
+
+
+def span(low, high, form=".2f"):
+    """One value, or a span from the lower to the higher."""
+    if format(low, form) == format(high, form):
+        return format(low, form)
+    return f"{format(low, form)} to {format(high, form)}"
 
 
 def main():
@@ -854,7 +990,7 @@ def main():
     failed = sum(run.failed for run in runs)
     over = len(overstressed(runs, limit))
     report(f"wrote {arguments.page}, {arguments.datasheet_table} and {record_path}")
-    report(f"{len(runs)} runs, {failed} failed, {over} tones above {limit:g} V, "
+    report(f"{len(runs)} runs, {failed} failed, {over} tones above {limit:.1f} V, "
            f"{record['cpu_minutes']:.1f} CPU minutes, {record['wall_minutes']:.1f} minutes of wall time")
     return 1 if failed else 0
 

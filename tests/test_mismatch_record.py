@@ -1,6 +1,7 @@
 """Loads and printout reading of the load mismatch record."""
 
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -134,3 +135,126 @@ def test_pad_cuts_the_reflection_twice():
     resistance, reactance = record.test_load(0, pad_db=1.0)
     assert reactance == 0.0
     assert (resistance - 50) / (resistance + 50) == pytest.approx(10 ** -0.1 / 3, rel=1e-6)
+
+
+def test_pad_delivery_known():
+    print("computing the power behind a 1 dB pad into a 2:1 load")
+    assert record.pad_delivery_db(0.0) == pytest.approx(0.0, abs=1e-12)
+    behind = 1 - 1 / 9
+    before = 1 - 10 ** -0.2 / 9
+    assert record.pad_delivery_db(1.0) == pytest.approx(-1.0 + 10 * math.log10(behind / before))
+    assert record.pad_delivery_db(1.0) == pytest.approx(-1.196, abs=1e-3)
+    assert record.pad_delivery_db(2.0) < record.pad_delivery_db(1.0) < -1.0
+
+
+def test_pad_text_matches_its_figures():
+    print("checking the pad's stated reflection and delivered power")
+    pad = [mend for mend in record.MENDS if mend.pad_db][0]
+    magnitude = abs(record.reflection_of(*record.test_load(90, pad_db=pad.pad_db)))
+    assert f"{magnitude:.3f}" in pad.what
+    assert f"{-record.pad_delivery_db(pad.pad_db):.1f} dB below" in pad.what
+
+
+def finished(kind, network, corner, phase, peak, output=16.0, ratio=0.7, mend=""):
+    """A finished run whose worst device is M4n at the given peak."""
+    figures = {f"vds_peak_{device}{side}_v": 1.5 for device in record.DEVICES
+               for side in record.SIDES}
+    figures.update({"vds_peak_m4n_v": peak, "vds_peak_v": peak, "output_dbm": output,
+                    "reflection_ratio": ratio, "settled": 1.0, "supply_ma": 50.0,
+                    "drain_phase_deg": 40.0 + phase})
+    return record.Run(kind=kind, network=network, corner=corner, phase_deg=phase, mend=mend,
+                      figures=figures)
+
+
+def small_record():
+    """Matched sweeps and two tones a network at tt, one lattice tone over 2.0 V and its mends."""
+    runs = []
+    for network, ratios in (("balanced", (0.70, 0.80)), ("lattice", (0.60, 0.65))):
+        runs.append(finished("sweep", network, "tt", -1.0, 1.80))
+        runs.append(finished("tone", network, "tt", 0.0, 1.90, ratio=ratios[0]))
+        runs.append(finished("tone", network, "tt", 90.0, 2.10 if network == "lattice" else 1.95,
+                             ratio=ratios[1]))
+    runs.append(finished("mend", "lattice", "tt", 90.0, 1.96, output=15.5, mend="supply 3.3 V"))
+    runs.append(finished("mend", "lattice", "tt", 90.0, 2.02, output=15.0,
+                         mend="drive 1 dB lower"))
+    failed = record.Run(kind="mend", network="lattice", corner="tt", phase_deg=90.0,
+                        mend="1 dB pad", problems=["signoff exited with 1"])
+    return runs + [failed]
+
+
+def test_balun_share_per_network():
+    print("reading the share of the reflection that each network passes")
+    text = " ".join(" ".join(record.balun_share(small_record(), 2.0)).split())
+    assert "balanced transformer baluns, 0.70 to 0.80 of the port's" in text
+    assert "loss takes 20 to 30 %" in text
+    assert "lattice baluns, 0.60 to 0.65" in text
+    assert "by +150 mV at tt" in text
+    assert "by +300 mV at tt" in text
+
+
+def test_overstress_and_mends_stated():
+    print("stating the lattice's phase over 2.0 V and its measured mends")
+    text = " ".join(" ".join(record.overstress_text(small_record(), 2.0)).split())
+    assert "lattice baluns at tt, M4n passes 2.0 V at 90 degrees" in text
+    assert "At 3.3 V, 1 of the 1 overstressed tones stays at or below 2.0 V" in text
+    assert "falls by 0.5 dB" in text
+    assert "With the drive 1 dB lower, 0 of the 1" in text
+    assert "Behind a 1 dB pad, 0 of the 1 overstressed tones stay at or below 2.0 V, 1 failed." in text
+    assert "drains' own reflection lies at 130 degrees" in text
+    assert "reasoning only" in text
+
+
+def test_network_comparison_in_both_orders():
+    print("setting the lattice against the balanced baluns, higher then lower")
+    higher = " ".join(" ".join(record.network_comparison(small_record(), 2.0)).split())
+    assert "lattice baluns pass less of the reflection" in higher
+    assert "0.62 against 0.75" in higher
+    assert "higher by 150 mV at tt" in higher
+    runs = small_record()
+    for run in runs:
+        if run.kind == "tone" and run.network == "balanced" and run.phase_deg == 90.0:
+            run.figures["vds_peak_v"] = run.figures["vds_peak_m4n_v"] = 2.30
+    lower = " ".join(" ".join(record.network_comparison(runs, 2.0)).split())
+    assert "lower by 200 mV at tt" in lower
+
+
+def test_no_overstress_stated():
+    runs = [run for run in small_record() if run.kind != "mend"]
+    for run in runs:
+        run.figures["vds_peak_v"] = run.figures["vds_peak_m4n_v"] = 1.9
+    text = " ".join(record.overstress_text(runs, 2.0))
+    assert "No stack device passes 2.0 V" in text
+
+
+def test_datasheet_table_marks_corners_not_run():
+    print("writing the datasheet table of a record run at tt only")
+    lines = record.datasheet_table(small_record(), {"revision": "0000000",
+                                                    "command": "make mismatch"}, 2.0)
+    text = "\n".join(lines)
+    assert "not run" in text
+    assert "2.10 V (M4n, 90 deg)" in text
+    assert "run failed" not in text
+
+
+def test_page_written_with_failures(tmp_path):
+    print("writing the record page of a record with a failed run")
+    runs = small_record()
+    page = tmp_path / "mismatch.rst"
+    stored = {"revision": "0000000", "changed": [], "jobs": 2, "limit_v": 2.0,
+              "command": "python3 scripts/mismatch.py", "cpu_minutes": 1.0, "wall_minutes": 0.5}
+    for run in runs:
+        run.figures.update({key: 0.0 for key in record.TONE_FIGURES if key not in run.figures})
+        run.figures.update({"input_p1db_dbm": -3.0, "p1db_dbm": 17.0})
+    record.write_page(page, runs, stored, 2.0)
+    text = page.read_text()
+    assert "lattice mend at tt, 90 degrees, 1 dB pad: signoff exited with 1" in text
+    assert "**2.100**" in text
+
+
+def test_wrap_keeps_units_beside_numbers():
+    print("wrapping a sentence whose unit falls at the line's end")
+    lines = record.wrap("a b c 2.0 V d", width=9)
+    assert lines == ["a b c", "2.0 V d"]
+    assert all(len(line) <= 9 for line in lines)
+    assert record.span(0.5, 0.5) == "0.50"
+    assert record.span(0.5, 0.7) == "0.50 to 0.70"

@@ -57,7 +57,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
 | `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots |
 | `make sweep-check` | runs the high-range power sweep at tt and ss_hot_high and holds a steady tone at each sweep's input P1dB for 600 cycles, and prints both side by side |
-| `make mismatch` | runs the high-range power sweep at 3.6 V at tt and ss_cold_high through each output network, holds a tone at its input P1dB into a 2:1 VSWR load at eight phases, and writes `doc/mismatch.rst` |
+| `make mismatch` | runs the high-range power sweep at 3.6 V at tt and ss_cold_high through each output network, holds a tone at its input P1dB into a 2:1 VSWR load at eight phases, retries each phase where a stack device passes 2.0 V with a lower supply, a lower drive and a 1 dB pad, and writes `doc/mismatch.rst` and the datasheet's `doc/datasheet_mismatch.rst` |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the typical runs of the last whole `make signoff` |
 
