@@ -267,6 +267,32 @@ inside its limit.
 
 .. image:: frequency_sweep.png
 
+Harmonics
+---------
+
+You size the filter after the amplifier from the harmonics at P1dB. At the
+drains the stage's second harmonic is common mode and its third is
+differential, so a balanced output balun rejects the second harmonic and
+passes the third. The first table gives the core's own figures at the drains,
+the common-mode 2f0 voltage and the differential 3f0 voltage, each in dBc of
+the differential fundamental. The second gives the harmonics at the 50 ohm
+port, each named by the output stand-in it passed. With your balun, H3 at the
+port follows the drains' H3 less your balun's own rejection at 3f0, and H2
+follows the drains' common-mode H2 less your balun's common-mode rejection at
+2f0. The floor column is the largest DFT bin between harmonics in the same
+window, which bounds what the sweep's settling and sampling add to a
+harmonic. Both tables come from the power_high, power_low and power_lattice
+logs of the whole run of revision HARMONICS_RUN, on transistors with all four
+blocks extracted, at P1dB of each range and corner. The lattice runs only in
+the high range, at ss_cold_high and 3.6 V.
+
+.. include:: datasheet_harmonics_drains.rst
+
+.. include:: datasheet_harmonics_port.rst
+
+``scripts/datasheet_table.py --harmonics drains`` and ``--harmonics port``
+write the two tables from a whole run's ``spec/values.csv``.
+
 Load mismatch
 -------------
 
@@ -395,7 +421,7 @@ The driver (``signoff/driver.toml``) is loaded by its tank and the extracted
 stage's input at the high-range bias. k_driver is the lower Rollett k of its
 differential and common-mode two-ports from 0.1 to 10 GHz, and the
 neutralization rows read each half's MIM and wiring from the extraction.
-s12_driver_differential is the largest differential |S12| from 2.40 to
+s12_driver_differential is the largest differential S12 magnitude from 2.40 to
 2.48 GHz, the isolation that the neutralization is for. The driver's table is
 from the whole run of revision 9d83e3d, whose tank has its loss in parallel
 and 0.1 ohm of DC resistance a half. The other tables on this page predate that
