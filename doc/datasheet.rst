@@ -7,7 +7,9 @@ the off-core input balun, and it delivers its power into 50 ohm through the
 off-core output match and balun, which also feeds VDD to the stack drains. A
 neutralized thick-oxide driver pair with an inductive tank drives a four-stack
 of nfet_01v8 devices on each side, whose upper gates return to ground through
-split MIM capacitors so that the four devices share the drain swing.
+split MIM capacitors so that the four devices share the drain swing. A MIM
+capacitor from each bottom gate to the other side's first stack node holds the
+stage's input capacitance, and so the driver tank's phase, as drive rises.
 
 ::
 

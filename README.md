@@ -19,7 +19,10 @@ A neutralized 80 um thick-oxide common-source pair drives a four-stack of
 nfet_01v8 devices on each side. The upper three devices of each stack sit in
 isolated p-wells inside their own deep n-wells, and their gates return to
 ground through split MIM capacitors sized by the stacked-transistor load
-equation, so that the four devices share the drain swing. The divider that
+equation, so that the four devices share the drain swing. A MIM capacitor
+from each bottom gate to the other side's first stack node holds the stage's
+input capacitance as the bottom device's gain compresses, which keeps the
+driver tank's phase still at back-off. The divider that
 biases the stack gates returns to a diode-connected foot, so its taps follow
 the stack's Vgs over process, supply and temperature. A cascode-mirror bias
 generator holds a four-finger 1/16 replica of the bottom device at its real
