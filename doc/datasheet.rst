@@ -7,7 +7,9 @@ the off-core input balun, and it delivers its power into 50 ohm through the
 off-core output match and balun, which also feeds VDD to the stack drains. A
 neutralized thick-oxide driver pair with an inductive tank drives a four-stack
 of nfet_01v8 devices on each side, whose upper gates return to ground through
-split MIM capacitors so that the four devices share the drain swing.
+split MIM capacitors so that the four devices share the drain swing. A MIM
+capacitor from each bottom gate to the other side's first stack node holds the
+stage's input capacitance, and so the driver tank's phase, as drive rises.
 
 ::
 
@@ -236,6 +238,10 @@ record page, failures too.
      - power sweeps on transistors from 2.40 to 2.48 GHz at tt and
        ss_hot_high
      - ``doc/frequency_sweep.rst``
+   * - ``make mismatch``
+     - the high-range tone at 3.6 V and P1dB drive into a 2:1 VSWR load at
+       eight phases, through both output networks, at tt and ss_cold_high
+     - ``doc/mismatch.rst``
    * - ``make crossings``
      - each block's shortest bench at the 16 crossings of process,
        temperature, supply and passives, with the power sweep where a row
@@ -267,6 +273,60 @@ and a PAE of 24.0 % at 2.40 GHz and a gain of 18.0 dB at 2.48 GHz, each
 inside its limit.
 
 .. image:: frequency_sweep.png
+
+Harmonics
+---------
+
+You size the filter after the amplifier from the harmonics at P1dB. At the
+drains the stage's second harmonic is common mode and its third is
+differential, so a balanced output balun rejects the second harmonic and
+passes the third. The first table gives the core's own figures at the drains,
+the common-mode 2f0 voltage and the differential 3f0 voltage, each in dBc of
+the differential fundamental. The second gives the harmonics at the 50 ohm
+port, each named by the output stand-in it passed. With your balun, H3 at the
+port follows the drains' H3 less your balun's own rejection at 3f0, and H2
+follows the drains' common-mode H2 less your balun's common-mode rejection at
+2f0. The floor column is the largest DFT bin between harmonics in the same
+window, which bounds what the sweep's settling and sampling add to a
+harmonic. Both tables come from the power_high, power_low and power_lattice
+logs of the whole run of revision HARMONICS_RUN, on transistors with all four
+blocks extracted, at P1dB of each range and corner. The lattice runs only in
+the high range, at ss_cold_high and 3.6 V.
+
+.. include:: datasheet_harmonics_drains.rst
+
+.. include:: datasheet_harmonics_port.rst
+
+``scripts/datasheet_table.py --harmonics drains`` and ``--harmonics port``
+write the two tables from a whole run's ``spec/values.csv``.
+
+Load mismatch
+-------------
+
+This record is beyond the specification, and no row judges it. It tells you
+what a 2:1 VSWR load at the 50 ohm port does to the stacks. The generator sits
+at each corner's matched input P1dB at 3.6 V, and the load's reflection takes
+eight phases 45 degrees apart, through the balanced transformer baluns and
+through the lattice baluns, at tt and ss_cold_high. ``make mismatch`` runs it
+and writes ``doc/mismatch.rst``, which gives every device's peak Vds on each
+side, the output power, the supply current, the drains' DC level, whether each
+tone settled, the load that the drains see and what was tried at each phase
+where a device passes 2.0 V. The same command writes the table and the text
+below, so that both follow its last run. The first peak in the table is that
+of the matched sweep at 3.6 V, and the highest is over the eight phases, with
+its device and phase.
+
+.. include:: datasheet_mismatch.rst
+
+The share of the port's reflection that reaches the drains is set by the loss
+of the output network. A lossless network keeps the magnitude of a reflection,
+so in the record only the Q = 10 loss of the stand-ins takes a share of it.
+What follows is reasoning and was not simulated. A board balun with less loss
+than the stand-ins passes more of the reflection to the drains, so the stress
+at its worst phase can lie above the figures here. The port phase at which the
+stress peaks follows the network's own phase shift, which differs between the
+two stand-ins, so judge your balun by the drains' reflection that the record
+page gives for each tone and not by the port phase.
 
 Off-core networks
 -----------------
@@ -368,7 +428,7 @@ The driver (``signoff/driver.toml``) is loaded by its tank and the extracted
 stage's input at the high-range bias. k_driver is the lower Rollett k of its
 differential and common-mode two-ports from 0.1 to 10 GHz, and the
 neutralization rows read each half's MIM and wiring from the extraction.
-s12_driver_differential is the largest differential |S12| from 2.40 to
+s12_driver_differential is the largest differential S12 magnitude from 2.40 to
 2.48 GHz, the isolation that the neutralization is for. The driver's table is
 from the whole run of revision 9d83e3d, whose tank has its loss in parallel
 and 0.1 ohm of DC resistance a half. The other tables on this page predate that

@@ -19,7 +19,10 @@ A neutralized 80 um thick-oxide common-source pair drives a four-stack of
 nfet_01v8 devices on each side. The upper three devices of each stack sit in
 isolated p-wells inside their own deep n-wells, and their gates return to
 ground through split MIM capacitors sized by the stacked-transistor load
-equation, so that the four devices share the drain swing. The divider that
+equation, so that the four devices share the drain swing. A MIM capacitor
+from each bottom gate to the other side's first stack node holds the stage's
+input capacitance as the bottom device's gain compresses, which keeps the
+driver tank's phase still at back-off. The divider that
 biases the stack gates returns to a diode-connected foot, so its taps follow
 the stack's Vgs over process, supply and temperature. A cascode-mirror bias
 generator holds a four-finger 1/16 replica of the bottom device at its real
@@ -58,6 +61,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots, keeping the section that `make two-tone` writes |
 | `make two-tone` | runs the model bench at the five corners, then two tones on transistors at tt and at the corner where the model's IMD3 is highest, and writes the transistor section of `doc/model_sweeps.rst` |
 | `make sweep-check` | runs the high-range power sweep at tt and ss_hot_high and holds a steady tone at each sweep's input P1dB for 600 cycles, and prints both side by side |
+| `make mismatch` | runs the high-range power sweep at 3.6 V at tt and ss_cold_high through each output network, holds a tone at its input P1dB into a 2:1 VSWR load at eight phases, retries each phase where a stack device passes 2.0 V with a lower supply, a lower drive and a 1 dB pad, and writes `doc/mismatch.rst` and the datasheet's `doc/datasheet_mismatch.rst` |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the typical runs of the last whole `make signoff` |
 
