@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -57,7 +58,7 @@ TWO_TONE_FIGURES = ("tone_input_dbm", "total_output_dbm", "imd3_dbc", "imd3_low_
                     "imd3_high_dbc", "imd3_drift_db", "bias_drift_mv", "window_start_beat")
 
 SCHEDULE = re.compile(r"^\.param ramp_cycles=(\d+) settle_beats=(\d+) saved_beats=(\d+)$", re.MULTILINE)
-ROW = re.compile(r"row \w+, \w+(?: on the [^:]+)?: \S+.* at \S+")
+ROW = re.compile(r"row (?P<name>\w+), (?P<verdict>\w+)(?: on the [^:]+)?: \S+.* at \S+")
 
 
 def report(message):
@@ -67,6 +68,19 @@ def report(message):
 def signed(value, digits=2):
     """A signed figure that never prints as -0.00."""
     return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
+def stretch_rows(path):
+    """Names of the stretch rows of a configuration and the files it includes."""
+    try:
+        config = tomllib.loads(Path(path).read_text())
+        names = {row["name"] for row in config.get("spec", []) if row.get("stretch")}
+        included = config.get("include", [])
+        for other in [included] if isinstance(included, str) else included:
+            names |= stretch_rows(ROOT / other)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SystemExit(f"two_tone: cannot read the rows of {path} ({error})") from None
+    return names
 
 
 def read_schedule(path):
@@ -94,6 +108,7 @@ class Run:
     netlists: str = ""
     cells: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    missed: list = field(default_factory=list)
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
 
@@ -133,8 +148,12 @@ class Corner:
                 or any(step.failed for step in self.steps))
 
 
-def parse_output(run, text, status, wanted):
-    """Read signoff's printout of one run into figures and problems."""
+def parse_output(run, text, status, wanted, stretch=frozenset()):
+    """Read signoff's printout of one run into figures and problems.
+
+    A missed row that is not in stretch gates the run, so signoff exits with
+    1 and the figures still stand.
+    """
     run.status = status
     prefix = f"{run.bench} {run.corner}"
     lines = 0
@@ -153,10 +172,15 @@ def parse_output(run, text, status, wanted):
                 run.problems.append(f"unparsed figure line: {line}")
             continue
 
-        # Pass the rows' verdicts, which sign-off judges
+        # Keep the rows that a gating verdict missed
         if line.startswith("row "):
-            if not ROW.fullmatch(line):
+            match = ROW.fullmatch(line)
+            if not match:
                 run.problems.append(f"unparsed row line: {line}")
+            elif match["verdict"] not in ("met", "missed"):
+                run.problems.append(f"row verdict {match['verdict']!r} is not met or missed: {line}")
+            elif match["verdict"] == "missed" and match["name"] not in stretch:
+                run.missed.append(match["name"])
             continue
 
         # Read the netlist statement, refuse anything else
@@ -174,7 +198,8 @@ def parse_output(run, text, status, wanted):
         run.problems.append(f"the run printed no {', '.join(missing)}")
     if not run.netlists:
         run.problems.append("signoff printed no netlist statement")
-    if status != 0:
+    # Accept exit 1 only from a missed gating row
+    if status != 0 and not (status == 1 and run.missed and not run.problems):
         run.problems.append(f"signoff exited with {status}")
     return run
 
@@ -190,7 +215,7 @@ def check_netlists(run):
     return run
 
 
-def simulate(run, folder, wanted, environment=None):
+def simulate(run, folder, wanted, environment=None, stretch=frozenset()):
     """Run one signoff sim call in its own folder and read what it printed."""
     folder.parent.mkdir(parents=True, exist_ok=True)
 
@@ -204,7 +229,7 @@ def simulate(run, folder, wanted, environment=None):
         _, status, usage = os.wait4(process.pid, 0)
     run.wall_seconds = time.monotonic() - started
     run.cpu_seconds = usage.ru_utime + usage.ru_stime
-    parse_output(run, log.read_text(), os.waitstatus_to_exitcode(status), wanted)
+    parse_output(run, log.read_text(), os.waitstatus_to_exitcode(status), wanted, stretch)
     run.cells = read_netlists(folder / "netlists")
     return check_netlists(run)
 
@@ -216,7 +241,8 @@ def run_model(name, out):
     corner.model_run = Run(bench=MODEL_BENCH, corner=name,
                            command=["signoff", "sim", MODEL_CONFIG, MODEL_BENCH, "--corner", name])
     report(f"{name}: running the model bench")
-    simulate(corner.model_run, folder, MODEL_FIGURES, {JOBS_VARIABLE: "1"})
+    simulate(corner.model_run, folder, MODEL_FIGURES, {JOBS_VARIABLE: "1"},
+             stretch_rows(ROOT / MODEL_CONFIG))
     record = folder / "spec" / MODEL_BENCH / name / "model_curves.json"
     if corner.model_run.failed:
         report(f"{name}: the model bench failed: {'; '.join(corner.model_run.problems)}")
@@ -224,10 +250,12 @@ def run_model(name, out):
         corner.model_run.problems.append(f"the model bench wrote no {record}")
     else:
         corner.record = str(record)
+        missed = ", ".join(corner.model_run.missed)
         report(f"{name}: model IMD3 {corner.model['imd3_dbc']:.2f} dBc, model P1dB "
                f"{corner.model['p1db_dbm']:.2f} dBm, transistor P1dB "
                f"{corner.model['transistor_p1db_dbm']:.2f} dBm, "
-               f"{corner.model_run.cpu_seconds:.0f} s CPU")
+               f"{corner.model_run.cpu_seconds:.0f} s CPU"
+               + (f", gating rows missed: {missed}" if missed else ""))
     return corner
 
 
@@ -511,17 +539,19 @@ def section(model_corners, corners, record):
     rows = []
     for corner in model_corners:
         if corner.model_run.failed:
-            rows.append([corner.name, "**failed**", "", "", "", ""])
+            rows.append([corner.name, "**failed**", "", "", "", "", ""])
             continue
         model = corner.model
         rows.append([corner.name, f"{model['imd3_dbc']:.2f}", f"{model['p1db_dbm']:.2f}",
                      f"{model['transistor_p1db_dbm']:.2f}",
                      f"{model['fit_error_db']:.3f} / {model['fit_error_degrees']:.2f}",
+                     ", ".join(f"**{name}**" for name in corner.model_run.missed) or "none",
                      f"{corner.model_run.cpu_seconds:.0f}"])
     text += ["The model bench gave these figures, and the two-tone runs took the corner",
-             f"with the highest IMD3, {record['worst']}, beside tt.", ""]
+             f"with the highest IMD3, {record['worst']}, beside tt. A gating row that the",
+             "model bench missed is named, and its figures still stand.", ""]
     text += table(["corner", "model IMD3 (dBc)", "model P1dB (dBm)", "transistor P1dB (dBm)",
-                   "worst block fit error (dB / degrees)", "CPU (s)"], rows)
+                   "worst block fit error (dB / degrees)", "gating rows missed", "CPU (s)"], rows)
 
     # List each corner's steps
     for corner in corners:

@@ -20,10 +20,13 @@ two_tone = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(two_tone)
 
 
-def read(case, bench, wanted, status=0):
-    print(f"reading {case} as {bench} at tt")
-    run = two_tone.Run(bench=bench, corner="tt")
-    return two_tone.parse_output(run, (CASES / case).read_text(), status, wanted)
+STRETCH = two_tone.stretch_rows(ROOT / two_tone.MODEL_CONFIG)
+
+
+def read(case, bench, wanted, status=0, corner="tt"):
+    print(f"reading {case} as {bench} at {corner}")
+    run = two_tone.Run(bench=bench, corner=corner)
+    return two_tone.parse_output(run, (CASES / case).read_text(), status, wanted, STRETCH)
 
 
 def model_corner(name, imd3, failed=False):
@@ -220,3 +223,34 @@ def test_signed_figures_never_print_minus_zero():
     assert two_tone.signed(-0.006) == "-0.01"
     assert two_tone.signed(0.786) == "+0.79"
     assert two_tone.signed(-0.00018, 4) == "-0.0002"
+
+
+def test_model_printout_with_a_missed_row_stands():
+    print("reading a model printout whose agreement row was missed, exit 1")
+    run = read("two_tone_model_missed.txt", "model", two_tone.MODEL_FIGURES, status=1,
+               corner="ff_cold_low")
+    assert not run.failed, run.problems
+    assert run.missed == ["model_agreement"]
+    assert run.figures["imd3_dbc"] == -34.806
+
+
+@pytest.mark.parametrize("case, corner, status", [("two_tone_model_missed.txt", "ff_cold_low", 2),
+                                                  ("two_tone_model_tt.txt", "tt", 1)])
+def test_model_exit_without_a_missed_gating_row_fails(case, corner, status):
+    print(f"reading {case} with exit {status}, where only the stretch row or nothing gates")
+    run = read(case, "model", two_tone.MODEL_FIGURES, status=status, corner=corner)
+    assert run.problems == [f"signoff exited with {status}"]
+
+
+def test_stretch_rows_of_the_configuration():
+    print("reading the stretch rows of the sign-off configuration")
+    assert "imd3_backoff" in STRETCH
+    assert "model_agreement" not in STRETCH
+
+
+def test_garbled_configuration_fails(tmp_path):
+    print("reading the stretch rows of a configuration that is not TOML")
+    config = tmp_path / "broken.toml"
+    config.write_text("[[spec]\nname = ")
+    with pytest.raises(SystemExit):
+        two_tone.stretch_rows(config)
