@@ -569,57 +569,64 @@ expansion holds at ff, 85 C and 3.0 V. The stretch row stays in
 ``signoff/pending`` at -29.2 dBc, 6.2 dB nearer than before.
 
 ``make two-tone`` measures IMD3 on transistors through the whole chain, all
-four blocks extracted, at tt and at the model's worst corner, and writes its
-record into ``doc/model_sweeps.rst``. At revision 988f29d the transistors'
-worse product read 0.78 dB above the model at tt and 1.05 dB above it at
-ff_cold_low, the model's worst corner. In both the lower product lies about
-1.1 dB above the upper one, which no memoryless model gives. To see whether
-that comes from the beat, the same tone levels were run again at other tone
-spacings with copies of the two-tone deck (``signoff sim``, extracted,
-revision 988f29d).
+four blocks extracted, at tt and at the model's worst corner, with two tones
+5 MHz apart, and writes its record into ``doc/model_sweeps.rst``. On the
+cross-coupled stage (revision ec84e4d) the transistors' worse product reads
+-30.78 dBc at tt and -29.96 dBc at ss_cold_low, the model's worst corner,
+within 0.01 and 0.73 dB of the model. The lower product lies 2.1 to 3.3 dB
+above the upper one, which no memoryless model gives. To see whether that
+comes from the beat, the same tone levels were run again at other spacings
+with copies of the two-tone deck (``signoff sim``, extracted), on the
+cross-coupled stage and on the stage before it (revision 988f29d, where the
+worst corner was ff_cold_low).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Spacing (MHz)
-     - IMD3, lower / upper (dBc)
-     - Worse product less the model (dB)
-   * - tt
-     - 1.25
+   * - Stage
+     - Corner
+     - Model IMD3 (dBc)
+     - 1.25 MHz, lower / upper (dBc)
+     - 5 MHz, lower / upper (dBc)
+     - 10 MHz, lower / upper (dBc)
+   * - cross-coupled
+     - tt
+     - -30.80
+     - -31.35 / -32.30
+     - -30.78 / -34.12
+     - -30.66 / -35.15
+   * - cross-coupled
+     - ss_cold_low
+     - -29.23
+     - -30.47 / -31.03
+     - -29.96 / -32.02
+     - -29.67 / -32.78
+   * - before
+     - tt
+     - -23.02
      - -22.63 / -23.07
-     - +0.39
-   * - tt
-     - 5
      - -22.24 / -23.36
-     - +0.78
-   * - tt
-     - 10
      - -22.07 / -23.52
-     - +0.95
-   * - ff_cold_low
-     - 1.25
+   * - before
+     - ff_cold_low
+     - -23.00
      - -22.44 / -22.88
-     - +0.56
-   * - ff_cold_low
-     - 5
      - -21.95 / -23.06
-     - +1.05
-   * - ff_cold_low
-     - 10
      - -21.59 / -23.16
-     - +1.41
 
-The difference between the products and the gap to the model both grow with
-the spacing. Going from 1.25 to 5 MHz adds 0.39 dB to the gap at tt and
-0.49 dB at ff_cold_low, about half of it, so that half is the chain's memory
-at the beat. In the 5 MHz runs the stack gates vg2 and vg3 carry about 4 mV
-at the beat frequency, against 0.2 mV at vb1. At 1.25 MHz the worse product
-lies within 0.17 dB of a memoryless fit to the chain's own single-tone sweep
-(-22.73 dBc at tt, -22.61 dBc at ff_cold_low), and most of the rest is that
-fit against the model's cascade of block runs (0.29 dB at tt, 0.34 dB at
-ff_cold_low). The model's imd3 row is a memoryless figure, so at a 5 MHz
-spacing it reads 0.8 to 1.1 dB better than the transistors.
+The difference between the two products grows with the spacing at every
+corner, so the chain has memory at the beat, and the worse product, the
+lower one, rises with it by 0.6 to 0.9 dB from 1.25 to 10 MHz. In the 5 MHz
+runs of the stage before, the stack gates vg2 and vg3 carried about 4 mV at
+the beat frequency, against 0.2 mV at vb1. The model holds no memory, so
+its imd3 row stands for the transistors only within that spread. On the
+cross-coupled stage the transistors read 0.55 dB (tt) and 1.24 dB
+(ss_cold_low) better than the model at 1.25 MHz and 0.14 dB worse to
+0.44 dB better at 10 MHz. The 5 MHz agreement is a sum of parts that
+partly cancel, which the record splits: at tt the mean of the two products
+lies 2.0 dB below a memoryless fit to the chain's own single-tone sweep and
+the worse product 1.7 dB above that mean. Each 1.25 MHz run took about
+5 CPU minutes.
 
 Benches
 -------
