@@ -16,6 +16,7 @@ DAESP high-range two-tone
 * In 16-beat runs at tt and ff_cold_low on the stage of revision 51fd1ad,
 * IMD3 over two beats moved by at most 0.0002 dB from the window starting at
 * beat 2 on, and the bias nodes by at most 0.013 mV, so 2 beats settle it.
+* Each run's drift between its two windows checks it again.
 * A tone holds a half-integer count of cycles in one beat, so the post script
 * takes its spectra over pairs of beats, where every tone and product falls on
 * a whole bin. The 6.4 ps step divides a beat exactly and prints exactly.
