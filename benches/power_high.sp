@@ -1,6 +1,6 @@
 DAESP high-range power sweep
 .param range_volts=1.8
-.param p_first=-30 p_coarse=2 n_coarse=11 p_fine=0.5 levels=36
+.param p_first=-30 p_coarse=2 n_coarse=8 p_fine=0.5 levels=45
 .include $ROOT/spice/daesp.spice
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice

@@ -862,3 +862,17 @@ The post script also prints the drains at the first level at or above P1dB.
      - common-mode f0 amplitude of (vp + vn)/2 over half the differential f0 amplitude of (vp - vn)/2
      - 0.054
      - 0.051
+
+With the cross-coupled capacitors the chain no longer expands before it
+compresses, and at ff_cold_low its gain falls slowly from about 10 dB below
+P1dB. The sweep's input P1dB there moved to -10.7 dBm, inside the 2 dB coarse
+levels that end at -8 dBm and settle for 24 cycles. The sweep read 15.78 dBm,
+a steady tone held 600 cycles at its input P1dB read 0.83 dB of compression
+and 15.95 dBm, and the model read 0.62 dB above the sweep, over the
+model_agreement limit (``signoff sim`` of power_high and the model, and
+``scripts/sweep_check.py`` at ff_cold_low alone, at revision 2d3f8d2). The
+high-range decks now step by 0.5 dB from -14 dBm, 45 levels in all, and the
+low range by 0.5 dB from -14 dBm to 6 dBm, 46 levels. At ff_cold_low the
+sweep then reads 16.23 dBm and the model 0.17 dB above it, and a steady
+tone at the new input P1dB reads 0.97 dB of compression and 16.26 dBm. ``make
+sweep-check`` now holds its steady tone at ff_cold_low too.

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "sweeps/sweep_check.toml"
-CORNERS = ["tt", "ss_hot_high"]
+CORNERS = ["tt", "ss_hot_high", "ff_cold_low"]
 FIGURE = re.compile(r"(\w+)=([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)")
 
 

@@ -60,7 +60,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make crossings` | runs each block's shortest bench at the 16 crossings outside CI and writes `doc/crossings.rst` |
 | `make model-sweeps` | runs the model bench at tt and ss_hot_high, sweeps the model in two tones and in back-off, and writes `doc/model_sweeps.rst` with its plots, keeping the section that `make two-tone` writes |
 | `make two-tone` | runs the model bench at the five corners, then two tones on transistors at tt and at the corner where the model's IMD3 is highest, and writes the transistor section of `doc/model_sweeps.rst` |
-| `make sweep-check` | runs the high-range power sweep at tt and ss_hot_high and holds a steady tone at each sweep's input P1dB for 600 cycles, and prints both side by side |
+| `make sweep-check` | runs the high-range power sweep at tt, ss_hot_high and ff_cold_low and holds a steady tone at each sweep's input P1dB for 600 cycles, and prints both side by side |
 | `make mismatch` | runs the high-range power sweep at 3.6 V at tt and ss_cold_high through each output network, holds a tone at its input P1dB into a 2:1 VSWR load at eight phases, retries each phase where a stack device passes 2.0 V with a lower supply, a lower drive and a 1 dB pad, and writes `doc/mismatch.rst` and the datasheet's `doc/datasheet_mismatch.rst` |
 | `make frequency` | runs the high-range power sweep on transistors from 2.40 to 2.48 GHz at tt and ss_hot_high and writes `doc/frequency_sweep.rst` |
 | `make plots` | draws `doc/power_tt.png` and `doc/sparams_tt.png` from the typical runs of the last whole `make signoff` |
@@ -235,9 +235,12 @@ The tables above are from the revisions they name and were not rerun since.
 minutes of wall time and 9.6 CPU minutes (user and system) on 8 cores, three
 benches side by side.
 
-One high-range power sweep at tt now holds 36 levels instead of 53 and took
+One high-range power sweep at tt held 36 levels instead of 53 and took
 36.8 CPU seconds against 75.4 s before, from the two decks rerun by hand side
-by side on one machine on the networks of revision dff35cc. Its P1dB moved by
+by side on one machine on the networks of revision dff35cc. Since the
+cross-coupled stage it holds 45 levels, its 0.5 dB steps starting at -14 dBm,
+because the chain's input P1dB at ff_cold_low fell inside the coarse steps
+(design notes, Power sweep cost). Its CPU time was not measured again. Its P1dB moved by
 at most 0.016 dB and its PAE by at most 0.036 points at tt and ss_hot_high,
 and its P1dB stays within 0.031 dB of a steady tone held for 600 cycles
 (`make sweep-check`). The design notes give the table.
