@@ -1,6 +1,6 @@
 DAESP low-range power sweep
 .param range_volts=0
-.param p_first=-24 p_coarse=2 n_coarse=5 p_fine=0.5 levels=46
+.param p_first=-30 p_coarse=2 n_coarse=8 p_fine=0.5 levels=49
 .include $ROOT/spice/daesp.spice
 .include $ROOT/spice/driver_load.spice
 .include $ROOT/spice/networks.spice

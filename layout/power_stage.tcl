@@ -31,7 +31,7 @@ set resistor_x {112 109 106 103}
 set gate_caps {0 17.46 7.27 3.9}
 set input_cap 22.22
 set ring_x 116
-set cross_cap 8.8
+set cross_cap 6.5
 set cross_y -20.5
 set route_low -27
 set route_high -14

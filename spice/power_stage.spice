@@ -59,8 +59,8 @@ XC4BN gate4_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ C4 half 33 fF, cut f
 * gate 1 on its bottom plate. In the differential mode it gives the gate a
 * capacitance of C (1 - A), with A M1's gain into node 1, which rises as A
 * compresses with drive while the Miller part of Cgd, Cgd (1 + A), falls.
-XXCP node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ 160 fF, with about 8 fF of wiring, and 9.2 um takes the low range's differential mu below 1 at ss_hot_high
-XXCN node1_p gate1_n sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ 160 fF, with about 8 fF of wiring, and 9.2 um takes the low range's differential mu below 1 at ss_hot_high
+XXCP node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 88 fF, with about 5 fF of wiring, and 7.5 um takes the driver's differential k below 1 at ss_cold_high
+XXCN node1_p gate1_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 88 fF, with about 5 fF of wiring, and 7.5 um takes the driver's differential k below 1 at ss_cold_high
 
 * Stack the positive side
 XM1P node1_p gate1_p vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=44.8 as=46.3 pd=337.92 ps=348.52  $ about 40 mA peak a side at P1dB into 120 ohm, from 3.4 mA idle
