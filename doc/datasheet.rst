@@ -262,7 +262,11 @@ peaks, and stays between -19 and -25 dBc up to P1dB. The main cause is AM-PM.
 The driver's tank turns by about 30 degrees as the stage's input capacitance
 falls with drive, and the design notes record three attempts to reduce it.
 Down the back-off sweep the model's PAE stays within 0.6 points of the
-transistors' at both corners.
+transistors' at both corners. These curves predate the cross-coupled
+capacitors and were not rerun. With the drawn 6.5 um capacitors the model
+bench gives -25.5 to -26.9 dBc at 6 dB back-off over the five corners
+(``signoff sim`` of revision 87ef66e, all four blocks extracted), and
+``make two-tone`` records the transistors beside it.
 
 .. image:: model_sweeps.png
 

@@ -504,13 +504,13 @@ can be judged on the extraction.
 
 On the repaired stand-ins and with all four blocks drawn, the model gave
 -23.0 dBc at ff_cold_low, its worst corner, and -24.1 dBc at best (whole run
-of revision 933f711 in ``.ci/run``). Three more attempts were made on the
+of revision 933f711 in ``.ci/run``). Four more attempts were made on the
 drawn stage, each with the cross-coupled capacitors drawn in
 ``layout/power_stage.tcl`` and judged on the extraction with all four blocks
 extracted (``signoff sim`` of the model at the five corners, sparams at
 ss_hot_high and ss_cold_high, the stage bench at ss_cold_high and 3.6 V, and
 power_high at ff_cold_low and ss_cold_low for the crossing rows). The size in
-the table is the drawn MIM, and the extraction adds 7.8 to 8.4 fF of wiring
+the table is the drawn MIM, and the extraction adds 4.5 to 8.4 fF of wiring
 between the same nets.
 
 .. list-table::
@@ -537,7 +537,7 @@ between the same nets.
        and 3.6 V, from 1.835 V. PAE at ff, 85 C, 3.0 V with low passives
        22.56 %, from 24.09 %, and P1dB there 13.28 dBm. PAE at ss, 85 C with
        low passives 24.36 %.
-     - taken, revision 11c24b8
+     - taken at revision 11c24b8, then cut (attempt 7)
    * - 6
      - attempt 5 with the stack's idle current raised by a seventh, the
        bias generator's stack mirror at 32 fingers instead of 28, on the
@@ -548,6 +548,21 @@ between the same nets.
        to 11.64 dBm, both below their limits, and at ff_cold_low the model
        read 0.80 dB above the transistors
      - not taken, two crossing rows and the model agreement fail
+   * - 7
+     - attempt 5 cut to 6.5 um, 88 fF and 4.5 fF of wiring
+     - -25.5 ss_cold_high, -25.6 tt, -26.3 ss_hot_high and ss_cold_low,
+       -26.9 ff_cold_low
+     - The whole run of attempt 5 failed k_driver, -34.8 at tt and -7.4 at
+       ss_cold_high, and mu_driver_differential, 0.965 at ss_cold_high. The
+       driver's bench holds the stage's drains at AC ground, where the
+       cross-coupling gives the stage's input a negative resistance near 9
+       to 10 GHz and the driver's differential output reflection passes 1.
+       With the capacitors added by hand to the extraction, k_driver at
+       ss_cold_high read 3.60, 3.93, 4.30 and 3.43 at 4, 5, 6 and 7 um, and
+       0.50 at 7.5 um. At 6.5 um k_driver is 4.41 at worst, the driver's
+       differential mu at 10 GHz 1.021 at ss_cold_high, and the model
+       agrees with the transistors within 0.23 dB.
+     - taken, revision 87ef66e
 
 What bounds the figure. The cross-coupled capacitor gives each M1 gate
 C (1 - A) in the differential mode, with A M1's gain into node 1, and so
@@ -565,8 +580,18 @@ range, read between attempts 4 and 5, reaches 1 at about 200 fF. Attempt 5
 is 190 fF there and keeps about 5 % of margin. Raising the idle current
 moves the expansion and the phase together, as one resonator at a fixed
 carrier does, and buys the last 1.3 dB only with the PAE and P1dB that the
-expansion holds at ff, 85 C and 3.0 V. The stretch row stays in
-``signoff/pending`` at -29.2 dBc, 6.2 dB nearer than before.
+expansion holds at ff, 85 C and 3.0 V.
+
+The tighter bound is out of band. Each side's capacitor feeds the other
+side's node 1 back to its gate, which in the differential mode is the
+positive feedback of a cross-coupled pair. Where the stage's drains see a
+low impedance, as in the driver's bench, that pair shows a negative
+resistance at its input near 9 to 10 GHz, and it took the driver's
+differential k below 1 at ss_cold_high from 7.5 um up. The drawn 6.5 um
+keeps the driver's k above 4.4 and gives -25.5 dBc at worst, 2.5 dB nearer
+than before. A series resistance in each capacitor's path would damp the
+9 GHz loop at a smaller cost at the carrier, and was not tried. The stretch
+row stays in ``signoff/pending`` at -25.5 dBc.
 
 ``make two-tone`` measures IMD3 on transistors through the whole chain, all
 four blocks extracted, at tt and at the model's worst corner, with two tones

@@ -593,8 +593,8 @@ Seventh review
 --------------
 
 The linearity work on the drawn stage was read against findings D3, E3 and
-E4. The figures below are from ``signoff sim`` runs at revision 11c24b8
-with all four blocks extracted, unless a row names another run.
+E4. The figures below are from ``signoff sim`` runs at revisions 11c24b8
+and 87ef66e with all four blocks extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -610,14 +610,16 @@ with all four blocks extracted, unless a row names another run.
        driver tank turned as M1's Miller capacitance left the stage input
        with drive.
      - Serious
-     - Cross-coupled 8.8 um MIM capacitors from each M1 gate to the other
+     - Cross-coupled 6.5 um MIM capacitors from each M1 gate to the other
        side's node 1, drawn across the centre line with equal routes, whose
        differential capacitance rises as M1's gain compresses. Their
        extracted balance is a project row with a case that must fail.
-     - Model IMD3 at 6 dB back-off -29.2 dBc at worst (ss_cold_low), from
-       -23.0 dBc, and -30.8 dBc at tt. cross_balance 0.15 fF, cross_present
-       168 fF at tt, and tests/cases/stage_cross_imbalanced.spice fails the
-       bound in ``make test``. The stretch row stays pending, with the
+     - Model IMD3 at 6 dB back-off -25.5 dBc at worst (ss_cold_high), from
+       -23.0 dBc. 8.8 um gave -29.2 dBc but failed k_driver, and the size
+       was cut to 6.5 um (design notes, attempt 7). cross_balance 0.15 fF,
+       cross_present 81 fF at ff_cold_low, and
+       tests/cases/stage_cross_imbalanced.spice fails the bound in
+       ``make test``. The stretch row stays pending, with the
        bound analysed in the design notes (Linearity at back-off).
        ``make two-tone`` records the transistor two-tone run beside the
        model in the model sweeps page.
@@ -628,10 +630,11 @@ with all four blocks extracted, unless a row names another run.
      - Each try recorded PAE, P1dB and band gain at ff and ss, 85 C, 3.0 V
        with low passives. A higher stack idle current (attempt 6) was
        rejected on them.
-     - Attempt 5, taken: pae_hot_low_passives_ff 22.56 %, from 24.09 %,
-       p1db_hot_low_passives_ff 13.28 dBm, gain_hot_low_passives_ff
+     - Attempt 5 at 8.8 um: pae_hot_low_passives_ff 22.56 %, from
+       24.09 %, p1db_hot_low_passives_ff 13.28 dBm, gain_hot_low_passives_ff
        19.67 dB, pae_hot_low_passives_ss 24.36 %. Attempt 6: 18.27 % and
-       11.64 dBm, both missed.
+       11.64 dBm, both missed. The drawn 6.5 um is judged on the same rows
+       in every CI run.
    * - E4
      - The core's differential mu, where over-neutralization shows, was
        judged only at tt, and no fault checked the cross-coupling's size.
@@ -639,7 +642,7 @@ with all four blocks extracted, unless a row names another run.
      - The mu rows in both ranges at the five corners, and a planted fault
        with the cross-coupled capacitors drawn at twice their width in
        netlist and layout, aimed at mu_differential_low.
-     - mu_differential_low 1.0044 at 0.1 GHz, and 1.027 at 2.51 GHz at
-       ss_hot_high, its nearest corner. The fault reads 0.52 to 0.99 at four
-       corners and 1.0044 at ss_hot_high (sparams runs on the re-extracted
-       fault), so the faults check in CI catches it.
+     - mu_differential_low 1.0044 at every corner, at 0.1 GHz. The fault
+       reads 0.982 at ss_hot_high and k_driver -71.7 at tt (sparams and
+       driver_stability runs on the re-extracted fault of revision 87ef66e),
+       and the faults checks of daesp and driver in CI aim at both.
