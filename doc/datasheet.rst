@@ -20,8 +20,9 @@ stage's input capacitance, and so the driver tank's phase, as drive rises.
                            (lumped L)   |        |  +--- bias_divider <+-- VDD
     IREF, RANGE ---------------> bias_generator -+
 
-All four blocks are drawn in Magic and extracted. Every transistor figure on
-this page is from the whole sign-off runs of revision 57e8595, on the
+All four blocks are drawn in Magic and extracted. The tables of results on
+this page come from the whole sign-off runs of revision 6631e98 in
+``.ci/run``, and a section that names another run gives its own. They are on the
 extractions of the driver, the power stage, the divider and the bias
 generator, each with its fingers merged, and the estimated wire loads between
 the blocks, which stand for the routing until the top level is drawn. The
@@ -77,11 +78,11 @@ Choosing a range
 Use the high range for its gain and the low range to save current at low
 and moderate output. The low range idles 3.6 mA lower and draws about 2.5 mA
 less at 0 dBm of output, with about 4 dB less gain. Both ranges reach about
-the same P1dB (16.4 and 16.8 dBm at typical), because the stack saturates at
+the same P1dB (16.6 and 17.3 dBm at typical), because the stack saturates at
 the same drain swing. The table
 gives gain, supply current and PAE at 0 and 10 dBm of output, at typical and
 as the span over the five corners, from the power_high and power_low sweeps
-of the whole run of revision 57e8595 (all four blocks extracted).
+of the whole run of revision 6631e98 (all four blocks extracted).
 
 .. include:: datasheet_points.rst
 
@@ -108,7 +109,7 @@ The table below gives every row of the specification and of the project, with
 its limit, its value at typical (tt, 3.3 V, 27 C), its worst value over the
 five corners and the runs at their extra conditions, where that worst value
 was taken, and what was simulated. It comes from the whole
-``signoff run signoff/daesp.toml`` of revision 57e8595, with all four
+``signoff run signoff/daesp.toml`` of revision 6631e98, with all four
 blocks extracted. A row given at one corner only is a mismatch row (20
 samples, at tt or at ss_hot_high) or was run there alone. The model rows come
 from the ``model`` bench of the same run, whose model is fitted at each corner
@@ -124,13 +125,14 @@ Curves at typical
 
 Gain and PAE against output power in both ranges, from the power_high and
 power_low runs at tt of the same whole run (all four blocks extracted). The high range
-expands its gain by about 1.6 dB before it compresses.
+expands its gain by about 0.8 dB and the low range by about 3 dB before
+they compress.
 
 .. image:: power_tt.png
 
 S21 from 0.1 to 10 GHz, Rollett k and Edwards-Sinsky mu in both ranges, from
 the sparams run at tt of the same whole run (all four blocks extracted). k
-stays above 270 and mu above 1 at every corner.
+stays above 410 and mu above 1 at every corner.
 
 .. image:: sparams_tt.png
 
@@ -164,8 +166,7 @@ corner's models and the project's netlists.
 Each curve is fitted as a memoryless polynomial of the input peak with complex
 coefficients, of the lowest order up to 12 that stays within 0.05 dB and
 0.5 degrees of the block run, or else of the order that comes closest. The
-driver curve needed order 12 at tt and ss_cold_high, and at ss_cold_high it
-stays only within 0.060 dB and 0.51 degrees. The model cascades the two
+worst fit stays within 0.050 dB (tt) and 0.72 degrees (ss_cold_high). The model cascades the two
 curves at the stage's input node and finds its own P1dB from its own sweep.
 The bench also runs the transistor sweep of the whole chain, and prints the
 difference. The three runs of a corner run side by side, each ngspice on one
@@ -179,31 +180,31 @@ thread.
      - Model minus transistors (dB)
      - IMD3 at 6 dB back-off (dBc)
    * - tt
-     - 16.46
-     - +0.09
-     - -21.8
+     - 16.66
+     - +0.05
+     - -25.6
    * - ss_cold_low
-     - 14.76
-     - +0.14
-     - -22.6
+     - 14.59
+     - +0.03
+     - -26.3
    * - ss_cold_high
      - 15.59
-     - +0.09
-     - -21.8
+     - +0.06
+     - -25.5
    * - ss_hot_high
-     - 14.59
-     - +0.09
-     - -22.1
+     - 14.66
+     - +0.03
+     - -26.3
    * - ff_cold_low
-     - 17.07
-     - +0.05
-     - -22.2
+     - 16.61
+     - +0.23
+     - -26.9
 
-The model agrees with the transistors within 0.15 dB at every corner. Because
+The model agrees with the transistors within 0.25 dB at every corner. Because
 the driver block loads the stage as the chain does, it also follows a
-mis-sized stack. With C4 left out, the planted fault, the model reads
-5.79 dBm at ss_cold_high against 5.97 dBm on transistors (the fault run of
-the same whole run).
+mis-sized stack. With C2 and C4 swapped, the specification's model fault, the
+model reads 11.51 dBm at ss_hot_high against 11.48 dBm on transistors (the
+fault run of the same whole run).
 
 The figure below, from ``make model-sweeps`` at revision e535abb, sets the
 model's gain and output phase against the chain's transistor sweep at tt and
@@ -293,7 +294,7 @@ follows the drains' common-mode H2 less your balun's common-mode rejection at
 2f0. The floor column is the largest DFT bin between harmonics in the same
 window, which bounds what the sweep's settling and sampling add to a
 harmonic. Both tables come from the power_high, power_low and power_lattice
-logs of the whole run of revision HARMONICS_RUN, on transistors with all four
+logs of the whole run of revision 6631e98, on transistors with all four
 blocks extracted, at P1dB of each range and corner. The lattice runs only in
 the high range, at ss_cold_high and 3.6 V.
 
@@ -411,7 +412,7 @@ Results at every corner
 -----------------------
 
 The table below comes from the whole ``signoff run signoff/daesp.toml`` of
-revision 57e8595, with all four blocks extracted. Each cell gives the value
+revision 6631e98, with all four blocks extracted. Each cell gives the value
 at that corner, then its extra runs after a slash: at 3.6 V for the stress
 rows, at 85 C and 3.6 V for the fast-corner stress row, and at 85 C (and
 3.0 V at ff) for the rows kept from the crossings. Each mismatch row is given
@@ -434,9 +435,7 @@ differential and common-mode two-ports from 0.1 to 10 GHz, and the
 neutralization rows read each half's MIM and wiring from the extraction.
 s12_driver_differential is the largest differential S12 magnitude from 2.40 to
 2.48 GHz, the isolation that the neutralization is for. The driver's table is
-from the whole run of revision 9d83e3d, whose tank has its loss in parallel
-and 0.1 ohm of DC resistance a half. The other tables on this page predate that
-tank.
+from the whole run of the same revision.
 
 .. include:: datasheet_driver_table.rst
 

@@ -86,49 +86,47 @@ configuration and prints the pending list.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/daesp.toml` in
-`.ci/run` on a clean clone of revision 933f711, on the extractions of all four
+`.ci/run` on a clean clone of revision 6631e98, on the extractions of all four
 blocks with their fingers merged and the estimated wire loads between them.
 Every figure at the 50 ohm ports passed the balanced transformer stand-ins.
 The worst corner is over tt, ss_cold_low, ss_cold_high, ss_hot_high and
 ff_cold_low, and the stress rows run at 3.6 V at every corner.
-`doc/datasheet.rst` still gives every corner of revision 57e8595, before the
-balanced stand-ins.
 
 | figure | limit | typical | worst corner | bench |
 |---|---|---|---|---|
-| high-range output P1dB | at least 12 dBm | 16.7 dBm | 14.5 dBm (ss_cold_low) | power_high |
-| low-range output P1dB | at least 3 dBm | 17.3 dBm | 15.5 dBm (ss_cold_low) | power_low |
-| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 21.5 dB | 19.7 dB (ss_hot_high) | sparams |
-| high-range PAE at P1dB | at least 20 % | 32.9 % | 28.0 % (ss_cold_low) | power_high |
-| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.79 V | 1.81 V (ss_hot_high) | power_high |
-| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.85 V | power_high |
-| peak Vds at 3.6 V through the lattice baluns | at most 2.0 V | | 1.79 V (ss_cold_high) | power_lattice |
-| drains' common-mode over differential f0 at P1dB | at most 0.05 | 0.00001 | 0.00003 (ss_cold_high) | power_high |
-| lowest k, 0.1 to 10 GHz, high range | above 1 | 2257 | 107 (ff_cold_low) | sparams |
-| lowest k, 0.1 to 10 GHz, low range | above 1 | 4126 | 171 (ss_cold_high) | sparams |
+| high-range output P1dB | at least 12 dBm | 16.6 dBm | 14.6 dBm (ss_cold_low) | power_high |
+| low-range output P1dB | at least 3 dBm | 17.3 dBm | 15.5 dBm (ss_hot_high) | power_low |
+| high-range gain, 2.40 to 2.48 GHz | at least 15 dB | 23.3 dB | 22.4 dB (ss_hot_high) | sparams |
+| high-range PAE at P1dB | at least 20 % | 32.3 % | 27.6 % (ss_hot_high) | power_high |
+| peak Vds of any stack device at 3.6 V | at most 2.0 V | 1.73 V | 1.79 V (ss_cold_high) | power_high |
+| peak Vds at ff, 85 C, 3.6 V, low MIM | at most 2.0 V | | 1.79 V | power_high |
+| peak Vds at 3.6 V through the lattice baluns | at most 2.0 V | | 1.81 V (ss_cold_high) | power_lattice |
+| drains' common-mode over differential f0 at P1dB | at most 0.05 | 0.0003 | 0.0003 (ss_cold_low) | power_high |
+| lowest k, 0.1 to 10 GHz, high range | above 1 | 46660 | 414 (ff_cold_low) | sparams |
+| lowest k, 0.1 to 10 GHz, low range | above 1 | 72790 | 602 (ff_cold_low) | sparams |
 | differential mu, both ranges | above 1 | 1.0044 | 1.0044 (every corner, at 0.1 GHz) | sparams |
 | common-mode mu, both ranges | above 1 | 1.0082 | 1.0082 (every corner, at 0.1 GHz) | sparams |
-| low-range quiescent current, 20 mismatch samples | at most 9 mA | 6.25 to 6.96 mA | typical only | quiescent |
-| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 21.7 dB | 20.1 dB (ss_hot_high) | chain |
-| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.62 V | 1.76 V (ss_hot_high) | startup |
+| low-range quiescent current, 20 mismatch samples | at most 9 mA | 6.32 to 7.00 mA | typical only | quiescent |
+| chain gain from power-up, RANGE at 1.2 V | at least 15 dB | 23.7 dB | 22.9 dB (ss_hot_high) | chain |
+| largest stack terminal voltage, 100 ns supply ramp at 3.6 V | at most 2.0 V | 1.63 V | 1.77 V (ss_hot_high) | startup |
 | vb1 peak, 1 us supply ramp at 3.6 V | at most 0.95 V | 0.76 V | 0.84 V (ss_cold_high) | startup |
-| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 0.30 % | 0.32 % (ss_hot_high) | bias_step |
-| stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.94 to 1.06 | typical only | quiescent |
-| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 24.1 % (ff), 24.3 % (ss) | power_high |
-| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 17.5 dB | sparams |
-| high-range gain, 2.40 to 2.48 GHz, 20 mismatch samples | at least 15 dB | | 18.8 to 20.2 dB (ss_hot_high) | sparams |
-| high-range P1dB and PAE, 20 mismatch samples | 12 dBm, 20 % | | 14.6 to 15.1 dBm, 27.8 to 28.9 % (ss_hot_high) | power_high |
-| model P1dB, high range (model) | at least 12 dBm | 16.7 dBm | 14.5 dBm (ss_cold_low) | model |
-| model P1dB minus transistor P1dB (model) | -0.5 to 0.5 dB | -0.02 dB | +0.21 dB (ss_cold_high) | model |
-| two-tone IMD3 at 6 dB back-off, stretch (model) | at most -30 dBc | -23.0 dBc | -23.0 dBc (ff_cold_low) | model |
+| vb1 overshoot after a 10 % IREF step, low range | at most 10 % | 0.32 % | 0.35 % (ss_hot_high) | bias_step |
+| stack over replica current, 20 mismatch samples, both ranges | 0.75 to 1.25 | 0.91 to 1.06 | typical only | quiescent |
+| high-range PAE at 85 C, 3.0 V, low res and cap | at least 20 % | | 23.4 % (ff), 24.3 % (ss) | power_high |
+| high-range gain at ff, 85 C, 3.0 V, low res and cap | at least 15 dB | | 18.9 dB | sparams |
+| high-range gain, 2.40 to 2.48 GHz, 20 mismatch samples | at least 15 dB | | 21.8 to 22.9 dB (ss_hot_high) | sparams |
+| high-range P1dB and PAE, 20 mismatch samples | 12 dBm, 20 % | | 14.4 to 14.9 dBm, 27.1 to 28.2 % (ss_hot_high) | power_high |
+| model P1dB, high range (model) | at least 12 dBm | 16.7 dBm | 14.6 dBm (ss_cold_low) | model |
+| model P1dB minus transistor P1dB (model) | -0.5 to 0.5 dB | +0.05 dB | +0.23 dB (ff_cold_low) | model |
+| two-tone IMD3 at 6 dB back-off, stretch (model) | at most -30 dBc | -25.6 dBc | -25.5 dBc (ss_cold_high) | model |
 
 The differential and common-mode mu sit at their lowest at 0.1 GHz, where the
 board chokes, lossless at DC, reflect almost all that reaches them.
 
 Every row is met except the stretch row on IMD3, which gates nothing and
-stands in `signoff/pending`. The run ends in `SIGNOFF OPEN` only because of
-the planted C2 and C4 swap, a listed miss: it moves the model's P1dB to
-13.79 dBm at worst, above 12 dBm, so its row cannot catch it.
+stands in `signoff/pending`. The cross-coupled capacitors took it from
+-23.0 dBc to -25.5 dBc at worst. The design notes (Linearity at back-off)
+give the attempts and what bounds the size.
 
 Before the replica became four fingers, 20 mismatch samples at ss_hot_high
 spread the band gain over 16.3 to 19.3 dB, P1dB over 13.97 to 14.92 dBm and
@@ -172,10 +170,11 @@ that it is a deliberate test bug.
 |---|---|---|---|
 | `m4_gate_on_vg3`, M4's gates fed from vg3 in netlist and layout | daesp | vds_peak | caught, 2.26 V at ss_cold_high, 3.6 V |
 | `c4_left_out`, both halves of C4 left out of netlist and layout | daesp | model_p1db_high | caught, model P1dB 7.54 dBm at ss_cold_high |
-| `c2_c4_swap`, C2 and C4 sizes swapped in netlist and layout | daesp | model_p1db_high | listed miss, model P1dB 13.79 dBm at worst (ss_hot_high) |
+| `c2_c4_swap`, C2 and C4 sizes swapped in netlist and layout | daesp | model_p1db_high | caught in the whole run of revision 6631e98, model P1dB 11.51 dBm at ss_hot_high |
+| `cross_double_width`, the cross-coupled capacitors at twice their width in netlist and layout | daesp and driver | mu_differential_low and k_driver | caught in the whole run of revision 6631e98 |
 | `c3_half_open`, one half of C3 unconnected in the layout | power_stage | lvs | caught |
 | `m3_ring_on_source`, M3's deep n-well ring on its source | power_stage | well_ties | caught |
-| `cneu_same_side`, each CNEU on its own side's drain in netlist and layout | driver | k_driver | listed miss, k_driver 2.81 at worst, as without the fault |
+| `cneu_same_side`, each CNEU on its own side's drain in netlist and layout | driver | k_driver | listed miss, k_driver 1.02 at worst (ss_cold_high) in the whole run of revision 6631e98 |
 | `cneu_same_side_isolation`, the same patch | driver | s12_driver_differential | caught, -24.4 dB at ss_cold_high |
 | `cneu_same_side_present`, the same patch | driver | cneu_present | caught, 0 fF across |
 | `feed_length_slip`, gate feeds ten times too long in netlist and layout | driver | k_driver | caught, 0.63 at ss_cold_high |
