@@ -621,8 +621,9 @@ and 87ef66e with all four blocks extracted, unless a row names another run.
        tests/cases/stage_cross_imbalanced.spice fails the bound in
        ``make test``. The stretch row stays pending, with the
        bound analysed in the design notes (Linearity at back-off).
-       ``make two-tone`` records the transistor two-tone run beside the
-       model in the model sweeps page.
+       ``make two-tone`` at revision 87ef66e gives -24.72 dBc on
+       transistors against the model's -25.62 dBc at tt, and -25.20 against
+       -25.53 dBc at ss_cold_high, the model's worst corner.
    * - E3
      - Holding the driver's phase still also removes the gain expansion that
        holds PAE at ff, 85 C, 3.0 V with low passives.
@@ -633,8 +634,8 @@ and 87ef66e with all four blocks extracted, unless a row names another run.
      - Attempt 5 at 8.8 um: pae_hot_low_passives_ff 22.56 %, from
        24.09 %, p1db_hot_low_passives_ff 13.28 dBm, gain_hot_low_passives_ff
        19.67 dB, pae_hot_low_passives_ss 24.36 %. Attempt 6: 18.27 % and
-       11.64 dBm, both missed. The drawn 6.5 um is judged on the same rows
-       in every CI run.
+       11.64 dBm, both missed. The drawn 6.5 um, in the whole run of
+       revision 6631e98: 23.40 %, 13.57 dBm, 18.93 dB and 24.25 %.
    * - E4
      - The core's differential mu, where over-neutralization shows, was
        judged only at tt, and no fault checked the cross-coupling's size.

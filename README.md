@@ -225,9 +225,9 @@ generator.
 
 CI (`.ci/run`) runs these five whole runs one after the other, after
 `make test` and `make extracted`. `.ci/run` on a clean clone of revision
-933f711, with an empty HOME, took 14.6 minutes of wall time and 90 CPU
-minutes (user and system) on 8 cores and exited 0, with daesp and driver
-ending SIGNOFF OPEN on listed items only and the other three SIGNOFF PASS.
+c21a239, with an empty HOME, took 15.7 minutes of wall time and 105 CPU
+minutes (user and system) on 8 cores and exited 0, with driver ending
+SIGNOFF OPEN on its listed item only and the other four SIGNOFF PASS.
 The tables above are from the revisions they name and were not rerun since.
 
 `make sim` on a fresh clone of revision ce54d85, with an empty HOME, took 3.7
