@@ -901,3 +901,9 @@ low range by 0.5 dB from -14 dBm to 6 dBm, 46 levels. At ff_cold_low the
 sweep then reads 16.23 dBm and the model 0.17 dB above it, and a steady
 tone at the new input P1dB reads 0.97 dB of compression and 16.26 dBm. ``make
 sweep-check`` now holds its steady tone at ff_cold_low too.
+
+The low-range deck first kept its start at -24 dBm with 46 levels, and with
+the cross-coupled stage its first level gave 3.01 dBm of output at
+ss_cold_high, above the 0 dBm operating point that the post script reads, so
+power_low gave no value there in the whole run of revision cf71690. It now
+starts at -30 dBm like the high-range decks, 49 levels in all.

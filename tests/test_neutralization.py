@@ -87,20 +87,20 @@ def test_imbalanced_case_fails_the_bound():
 
 
 def test_stage_halves_known_answer_and_both_orders():
-    print("reading the stage's cross-coupled halves of 9.2 um, then one 0.05 um wider on each side")
+    print("reading the stage's cross-coupled halves of 6.5 um, then one 0.05 um wider on each side")
     text = (CASES / "stage_cross_imbalanced.spice").read_text()
-    equal = text.replace("l=9.25 w=9.25", "l=9.2 w=9.2")
+    equal = text.replace("l=6.55 w=6.55", "l=6.5 w=6.5")
     figures = measure(equal, "nom", "stage")
-    # 2.0 fF/um2 times (9.2 + 0.15) squared is 174.845 fF, with 0.21 fF of wiring
-    assert figures["cross_p_ff"] == pytest.approx(174.845 + 0.21)
+    # 2.0 fF/um2 times (6.5 + 0.15) squared is 88.445 fF, with 0.21 fF of wiring
+    assert figures["cross_p_ff"] == pytest.approx(88.445 + 0.21)
     assert figures["cross_difference_ff"] == pytest.approx(0.0, abs=1e-9)
-    p_wider = measure(equal.replace("X3 node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 l=9.2 w=9.2",
-                                    "X3 node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 l=9.25 w=9.25"), "nom", "stage")
+    p_wider = measure(equal.replace("X3 node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 l=6.5 w=6.5",
+                                    "X3 node1_n gate1_p sky130_fd_pr__cap_mim_m3_1 l=6.55 w=6.55"), "nom", "stage")
     n_wider = measure(text, "nom", "stage")
     for figures in (p_wider, n_wider):
-        # 2.0 fF/um2 times (9.4 squared less 9.35 squared) is 1.875 fF
-        assert figures["cross_difference_ff"] == pytest.approx(1.875)
-        assert figures["cross_minimum_ff"] == pytest.approx(175.055)
+        # 2.0 fF/um2 times (6.7 squared less 6.65 squared) is 1.335 fF
+        assert figures["cross_difference_ff"] == pytest.approx(1.335)
+        assert figures["cross_minimum_ff"] == pytest.approx(88.655)
     assert p_wider["cross_p_ff"] > p_wider["cross_n_ff"]
     assert n_wider["cross_n_ff"] > n_wider["cross_p_ff"]
 
