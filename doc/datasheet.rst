@@ -61,9 +61,10 @@ Operation
 ---------
 
 You select the range with the static RANGE pin. At 1.2 V or more the high
-range is on, with the stack idling at about 3.4 mA a side and the driver at
-about 1.5 mA a side. At 0.4 V or less, or with the pin open, the low range
-idles at about 2.3 mA a side in the stack and 0.8 mA a side in the driver.
+range is on, with the stack idling at about 3.4 mA a side. At 0.4 V or less,
+or with the pin open, the low range idles at about 2.3 mA a side in the stack.
+The driver's idle current is part of the whole amplifier's idle current from
+VDD, which the Results table gives for each range.
 The bias generator draws about 0.32 mA in the high range and 0.22 mA in the
 low range. It needs the 20 uA reference current at IREF. Without it every
 mirror is off and the stack draws only leakage.
@@ -336,12 +337,32 @@ page gives for each tone and not by the port phase.
 Off-core networks
 -----------------
 
-The networks in ``spice/networks.spice`` are lumped models whose inductors and
-capacitors each have Q = 10 at 2.44 GHz. The input is a lattice balun from
-50 ohm to the driver's 200 ohm differential input. The output is a lattice
-balun from a 240 ohm differential drain load to 50 ohm, behind 20 pF DC blocks.
-The VDD feed is a 6 nH choke to a decoupled centre tap on each drain, with
-0.3 pF of shunt capacitance on each drain.
+Every figure at a 50 ohm port in this datasheet passed the balanced
+transformer baluns in ``spice/baluns.spice`` and the VDD feed in
+``spice/networks.spice``, unless its table or section names the lattice
+baluns. Every winding, choke and capacitor in them has Q = 10 at 2.44 GHz, and
+no Q = 10 loss resistance sits in a DC path.
+
+The input balun is a transformer from 50 ohm to a centre-tapped secondary of
+200 ohm differential across the driver's inputs, with its tap on ground. The
+output balun is a transformer whose centre-tapped primary, behind 20 pF DC
+blocks, takes the stack's 240 ohm differential drain load from the 50 ohm
+secondary. Its tap is decoupled to ground by 20 pF, as a board ties a balun's
+tap to its supply plane. In both baluns each winding's magnetizing reactance
+is four times the resistance it carries, and a capacitor across the winding
+tunes it out at 2.44 GHz. The two halves of a tapped winding couple at 0.95,
+each half couples to the other winding at 0.98, and no winding carries DC.
+
+The VDD feed is a 6 nH choke from each drain to a centre tap decoupled by
+100 pF, with 0.3 pF of shunt capacitance on each drain. Each choke takes its
+loss as a parallel resistance, with 0.1 ohm of DC resistance in series.
+
+The lattice baluns in ``spice/lattice.spice`` lose more than the transformer
+baluns. Through them the high-range PAE at P1dB falls below 20 % at ff, 85 C,
+3.0 V with low res and cap, so a balun and feed that lose more than the
+transformer stand-ins can miss the PAE row at that corner. They stand only
+behind the stress row through a one-sided balun and the port harmonics and
+load mismatch records that name them.
 
 Layout
 ------

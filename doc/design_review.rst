@@ -588,6 +588,12 @@ run.
        side by side.
      - A fresh clone of revision ce54d85 with an empty HOME: 3.7 minutes of
        wall time and 9.6 CPU minutes.
+   * - E9
+     - The datasheet named the lattice baluns behind the port figures, through
+       which PAE falls below 20 % at ff, 85 C, 3.0 V, low passives.
+     - Serious
+     - The datasheet names the transformer baluns.
+     - Documents only, not measured in the project.
 
 Seventh review
 --------------
