@@ -354,15 +354,13 @@ tunes it out at 2.44 GHz. The two halves of a tapped winding couple at 0.95,
 each half couples to the other winding at 0.98, and no winding carries DC.
 
 The VDD feed is a 6 nH choke from each drain to a centre tap decoupled by
-100 pF, with 0.3 pF of shunt capacitance on each drain. Each choke takes its
-loss as a parallel resistance, with 0.1 ohm of DC resistance in series.
+100 pF, with 0.3 pF of shunt capacitance on each drain. Each choke has 0.1 ohm
+of DC resistance.
 
 The lattice baluns in ``spice/lattice.spice`` lose more than the transformer
 baluns. Through them the high-range PAE at P1dB falls below 20 % at ff, 85 C,
 3.0 V with low res and cap, so a balun and feed that lose more than the
-transformer stand-ins can miss the PAE row at that corner. They stand only
-behind the stress row through a one-sided balun and the port harmonics and
-load mismatch records that name them.
+transformer stand-ins can miss the PAE row at that corner.
 
 Layout
 ------
